@@ -1,0 +1,59 @@
+# zinmnc build and benches
+SIGNOFF ?= signoff
+CONFIG := signoff/zinmnc.toml
+PYTHON ?= python3
+IVERILOG ?= iverilog
+VVP ?= vvp
+BUILD := build
+
+RTL := $(sort $(wildcard rtl/*.sv))
+COSIM := $(BUILD)/rtl/zinmnc_cosim.vvp
+TONE_COSIM := $(BUILD)/rtl/zinmnc_cosim_tone.vvp
+RTL_TB := $(BUILD)/rtl/mnc_engine_tb.vvp
+
+.PHONY: all rtl rtl-check test typ corners wake mismatch signoff clean
+
+all: rtl
+
+# cosimulated logic
+rtl: $(COSIM) $(TONE_COSIM)
+
+$(COSIM): $(RTL) benches/zinmnc_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s zinmnc_cosim $(RTL) benches/zinmnc_cosim.sv
+
+# The tone variant carries its own 17/128 fs data source, clocked by CLK40 as a system's would be.
+$(TONE_COSIM): $(RTL) benches/zinmnc_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s zinmnc_cosim -Pzinmnc_cosim.TONE=1 $(RTL) benches/zinmnc_cosim.sv
+
+# logic self-check and reset test
+$(RTL_TB): $(RTL) tests/rtl/mnc_engine_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s mnc_engine_tb tests/rtl/mnc_engine_tb.sv $(RTL)
+
+rtl-check: $(RTL_TB)
+	$(VVP) -n $(RTL_TB)
+
+# script tests and the logic bench
+test: $(RTL_TB) rtl
+	$(PYTHON) tests/run_tests.py
+
+# benches through signoff
+typ: rtl
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt --out $(BUILD)/typ
+
+corners: rtl
+	$(SIGNOFF) sim $(CONFIG) whole --out $(BUILD)/corners
+
+wake:
+	$(SIGNOFF) sim $(CONFIG) wake --out $(BUILD)/wake
+
+mismatch:
+	$(SIGNOFF) sim $(CONFIG) corr_dnl --out $(BUILD)/mismatch
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,83 @@
+* coherent 17/128 fs tone into the whole circuit, shared by whole and tone_off
+.include ../spice/clk_gen.sp
+.include ../spice/bias.sp
+.include ../spice/dac_cell.sp
+.include ../spice/dac_driver.sp
+.include ../spice/dac_array.sp
+.include ../spice/dac_load.sp
+.include ../spice/corr_dac.sp
+.include ../spice/vi_conv.sp
+.include ../spice/ring_osc.sp
+.include ../spice/ring_sampler.sp
+.include ../spice/zinmnc.sp
+.include logic.sp
+
+* supplies
+vdda vdda 0 {vdd}
+vdrv vdddrv 0 {vdd}
+vddd vddd 0 {vddd}
+
+* reference current, a source of 10 Mohm output resistance
+iref vdda iref {iref_ua*1u}
+rref vdda iref 10meg
+
+* 200 MHz clock through 50 ohm with 50 ps edges
+vclk clk_src 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+rclk clk_src clk 50
+
+* mode pins
+vrst rst_src 0 pwl(0 0 60n 0 60.1n {vddd})
+rrst rst_src rst_n 1k
+vpd pd_src 0 0
+rpd pd_src pd 1k
+vdem dem_src 0 {dem_en*vddd}
+rdem dem_src dem_en 1k
+vmnc mnc_src 0 {mnc_en*vddd}
+rmnc mnc_src mnc_en 1k
+vcal cal_src 0 0
+rcal cal_src cal_en 1k
+vadapt adapt_src 0 0
+radapt adapt_src adapt_en 1k
+
+* The data pins stay low: the tone comes from the data source in the logic's bench wrapper,
+* clocked by CLK40 as a system's source would be.
+rd0 d0 0 1k
+rd1 d1 0 1k
+rd2 d2 0 1k
+rd3 d3 0 1k
+rd4 d4 0 1k
+rd5 d5 0 1k
+rd6 d6 0 1k
+rd7 d7 0 1k
+rd8 d8 0 1k
+rd9 d9 0 1k
+
+* the macro and its logic
+xdut vdda vdddrv vddd 0 outp outn iref clk pd clk40
++ lclk lclk40
++ lqa0 lqa1 lqa2 lqa3 lqa4 lqa5 lqa6 lqa7 lqa8 lqa9 lqa10 lqa11 lqa12 lqa13 lqa14
++ lqb0 lqb1 lqb2 lqb3 lqb4 lqb5 lqb6 lqb7 lqb8 lqb9 lqb10 lqb11 lqb12 lqb13 lqb14
++ lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 lc11 lc12 lc13 lc14
++ lc15 lc16 lc17 lc18 lc19 lc20 lc21 lc22 lc23 lc24 lc25 lc26 lc27
++ lx0 lx1 lx2 lx3 lx4 lx5 ladc_off zinmnc
+xlogic lclk lclk40 rst_n pd dem_en mnc_en cal_en adapt_en
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
++ lqa0 lqa1 lqa2 lqa3 lqa4 lqa5 lqa6 lqa7 lqa8 lqa9 lqa10 lqa11 lqa12 lqa13 lqa14
++ lqb0 lqb1 lqb2 lqb3 lqb4 lqb5 lqb6 lqb7 lqb8 lqb9 lqb10 lqb11 lqb12 lqb13 lqb14
++ lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 lc11 lc12 lc13 lc14
++ lc15 lc16 lc17 lc18 lc19 lc20 lc21 lc22 lc23 lc24 lc25 lc26 lc27
++ lx0 lx1 lx2 lx3 lx4 lx5 ladc_off logic
+* Start from a running macro with PD long released. Without this the operating point can
+* leave the PD synchroniser set, and the run would begin with a whole wake-up.
+.nodeset v(xdut.xclk.sync1)=0 v(xdut.xclk.pds_int)=0
+
+.model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/zinmnc_cosim_tone.vvp"] delay=100p
+
+* next stage: the transmit filter's input, 0.5 pF a side
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+cclk40 clk40 0 50f
+
+* 250 ns to settle, then exactly 128 periods. The 0.5 ns step cap only sets
+* the longest step, since the edges set the rest.
+.tran 0.5n 3.45u

@@ -1,0 +1,109 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and
+the fix. Figures name the run that showed them and come from the schematic.
+
+Logic and cosimulation
+----------------------
+
+Wide cosimulated ports
+   d_cosim's Icarus shim passes only the low 32 bits of a port, so wider bits
+   arrived as x or z and ngspice stalled. The wrapper splits its input and
+   output into ports of at most 32 bits, declared from the top down, so the
+   node lists still read as one vector.
+
+Size cast in the DEM
+   ``5'(~up)`` widens ``up`` before inverting it, which gave 30 in place of 0
+   and spread wrong counts down the tree. A concatenation fixed it, and the
+   rtl bench's sum check catches the slip.
+
+Icarus array limits
+   Icarus takes neither array parameters nor variable indexes into packed
+   multi-dimensional arrays. Wide ports and tables are flat vectors with part
+   selects, and the decimation taps come from a function.
+
+Yosys with slang and coefficient registers
+   A register with an asynchronous reset and no other branch was refused. The
+   coefficient store now has a write port for the correlators, tied off until
+   they exist.
+
+ngspice trtol with XSPICE devices
+   ngspice drops trtol from 7 to 1 as soon as a circuit holds an XSPICE
+   element, which multiplied the time points of the whole-circuit run. The
+   sign-off options set ``xtrtol=7``, which restores the usual truncation
+   tolerance. The bridges' own event timing is set by their breakpoints.
+
+DAC, bias and drivers
+---------------------
+
+Latch B reading latch A's latch nodes
+   Latch B first evaluated from latch A's latch nodes, which are both high
+   while A resets in PH0, so B's two sides shorted through its input pair and
+   lost the state. B now reads A's inverted outputs, which are both low during
+   A's reset.
+
+VH from a follower
+   VH sits within one Vgs of VDDDRV, so an NMOS follower cannot reach it, and
+   with a 5 pF decap every phase edge (about 2 pC of switch gates) sagged it by
+   0.4 V. VH is now a shunt regulator: a 400 uA PMOS source, a PMOS follower
+   that takes the excess, and 40 pF of MOS decap.
+
+Slow VH mirror after PD
+   The mirror gate feeding the VH source slewed for about 300 ns from 24 unit
+   currents, which held every switch off past the fast-charge window, and wake
+   missed at 1.025 us. The mirror runs at 96 units with a smaller output device,
+   and wake settles in 0.725 us at tt (wake bench, schematic).
+
+VH replica target
+   A replica target of 0.25 V of switch Vds put VH within 0.1 V of VDDDRV and
+   pushed the replica mirror into triode. The target is 0.4 V below the lowest
+   output. Note that the literal rule (one switch Vgs plus 0.1 V above the
+   lowest output) would put the switch source above its drain.
+
+Latches in an operating point
+   A latch has no defined state in an operating point. 1 Mohm hints lost to the
+   gmin-stepping path, and operating points run in sequence landed opposite to
+   the hint. The corr_dnl bench uses 1 kohm hints that follow VH.
+
+Code sweep in corr_dnl
+   An alter and a fresh operating point cost about 0.4 s of set-up per code. A
+   DC sweep of the code runs all 64 codes in a few seconds.
+
+MOS decap outside the model bins
+   A 50 x 50 um MOS decap has no model bin in the kit, so it is 20 x 20 um with
+   m=12.
+
+Run starting with the PD synchroniser set
+   In the first whole-circuit runs the operating point left the PD synchroniser
+   flops set, so the bias came up from power-down during the record. The tone
+   benches give the synchroniser a ``.nodeset`` at its released state, which is
+   the state of a macro that has run for a while.
+
+Sampler clock with the ADC off
+   With the ADC powered down both sides of every sense amplifier sit equal, so
+   a running sampler clock resolved noise in every period and cost power and
+   simulation time. The sampler clock is now gated with the ADC's power-down.
+
+ADC
+---
+
+Folding sources in triode
+   The first cascode-gate diode (w=1 l=0.5) held the folding nodes at 1.67 V,
+   so the folding PMOS had 0.13 V against a vdsat of 0.18 V and each ring got
+   31 uA instead of 60. A weaker diode (w=0.8 l=1) brought the nodes to 1.52 V.
+
+Input-pair tails without margin
+   With a regular-Vt input pair, body effect raised Vgs to 0.88 V and left the
+   tails 0.12 V at a 1.0 V input, under their vdsat of 0.13 V. An lvt pair
+   leaves the tails about 0.18 V.
+
+Start-up bench counting noise as edges
+   In power-down both sides of each ring sit near 0 V, and numerical noise
+   crossed zero hundreds of times. An edge now counts only after the
+   difference has been below -0.1 V.
+
+ngspice vectors across analyses
+   A vector made before a ``dc`` sweep is not visible in the sweep's plot, so
+   the first vi_range run stopped. The results now pass between analyses in
+   shell variables.

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below is a failing case they could
+show. The table keeps the fix and the run that covers it. "Not yet" means the
+part is not built, and the finding stands in ``signoff/pending`` until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - Background adaptation at the foreground loop gain lets coefficient
+       noise grow some 30,000 times on a -1 dBFS sine, so x_c clips and SNDR
+       falls near 30 dB.
+     - Background gain at least 2^15 below the fine foreground gain, starting
+       from the foreground coefficients.
+     - Not yet. The correlators and the mnc bench come with the model.
+   * - R2
+     - high
+     - Adaptation with DEM_EN or MNC_EN low integrates the ADC offset or an
+       open loop, and the coefficients ramp out of range.
+     - Accumulators update only with DEM_EN and MNC_EN high, saturate, and the
+       mode pins pass two-flop synchronisers.
+     - Synchronisers are in the logic now and checked by the rtl bench. The
+       accumulator cases come with the correlators.
+   * - R3
+     - high
+     - The whole-circuit transient does not fit CI.
+     - Every bench's CPU time is measured and printed. corr_dnl uses one
+       operating point per code.
+     - The whole run's CPU time at tt is recorded in the design notes.
+   * - R4
+     - high
+     - A drawn core of unit devices extracts as about 9,800 MOSFETs.
+     - Parallel units merged with m and mult in the simulated netlist.
+     - Not yet. The core is not drawn.
+   * - R5
+     - high
+     - The DEM error was overstated, so mnc_drop binds, and x_c near zero sits
+       on the correction DAC's 31 to 32 carry.
+     - Error budget restated, LSB-segment units near 1.5%, carry held to about
+       0.2 of its LSB.
+     - corr_dnl prints the 31 to 32 step. The in-band error comes with the mnc
+       bench.
+   * - R6
+     - medium
+     - A fully parallel MNC engine is about 43,000 cells.
+     - Budget of 20,000 cells with stochastic rounding or serialised updates.
+     - Not yet. The cell count comes with the correlators and the flow.
+   * - R7
+     - medium
+     - With the h_c peak between two decimated outputs the loop need not
+       converge.
+     - Decimation phase chosen with P and Q at the smallest convergence ratio,
+       deserialiser alignment fixed after reset and PD.
+     - The alignment is fixed in the logic and checked by the rtl bench.
+       r_ratio comes with the mnc bench.
+   * - R8
+     - medium
+     - A V/I pair with PMOS diode loads leaves saturation over most of the
+       input range.
+     - Folded V/I with PMOS cascodes into the rings.
+     - vi_range bench, run at every corner by hand (design notes).
+   * - R9
+     - medium
+     - PD release races the 200 MHz divider and can leave the phase ring
+       stopped or doubled.
+     - Release synchronised by two flops, self-restoring one-hot ring.
+     - wake and adc_start release PD 0.1 ns before a CLK edge.
+   * - R10
+     - low
+     - A switch gate at VDDDRV pushes the switch out of saturation at the
+       lowest output.
+     - Driver high level from a replica, one switch Vgs plus 0.1 V above the
+       lowest output.
+     - cell_headroom bench, run at every corner by hand (design notes).
+   * - R11
+     - low
+     - IREF keeps flowing in PD, 25 times the stretch limit.
+     - A series switch opens the IREF pin in PD.
+     - pd bench, with IREF fed from VDDA through a resistor.
+   * - R12
+     - low
+     - The thermal noise line left out the bias diode.
+     - Budget restated at -76 dBFS.
+     - noise bench, an estimate from ``.noise``.
+   * - R13
+     - low
+     - The loop sign is fixed nowhere, and a reversed ring subtraction or
+       correction polarity makes the loop diverge.
+     - The ring subtraction order is fixed in one place in the logic.
+     - rtl bench for the decoder and subtraction. The loop's own test comes
+       with the correlators.
+
+Second review
+-------------
+
+A second reading of the plan raised three more cases. None could be
+simulated yet, because each needs the correlators or the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - Stochastic rounding leaves a steady coefficient variance of about
+       d E|r| / 2 whatever the loop gain. With a 16-bit register over
+       +-2 D_avg in background mode this is about 0.9 D_avg^2, worse than MNC
+       off, and a short mnc run would only ever report the foreground
+       coefficients.
+     - Set the accumulator LSB from that variance (near 2^-24 D_avg), and add
+       a background run at scaled-up gain that starts from wrong coefficients
+       and must converge.
+     - Not yet (pending).
+   * - S2
+     - The 0.2 D_avg^2 DEM error includes gain error that follows the signal
+       and cannot be cancelled. The cancellable part is nearer 0.12 D_avg^2 in
+       band, and with the weakest of five samples near 0.075 the planned
+       0.016 residual gives about 7 dB, not 10.
+     - Budget the residual near 0.0075 D_avg^2, lower the final foreground
+       gain until coefficient noise is under 0.001, and cut the carry and the
+       rest to match.
+     - Not yet (pending).
+   * - S3
+     - No transistor run checks the correction loop's delay and sign. An extra
+       CLK40 period in the drivers or deserialiser, or a swapped correction
+       DAC output pair, passes every planned row while the loop drifts.
+     - A short transistor run with the logic: hold D, step x_c, and require
+       the sign, gain and delay of r to match the h_c used for P and Q.
+     - Not yet (pending).

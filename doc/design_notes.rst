@@ -34,6 +34,16 @@ ngspice trtol with XSPICE devices
    sign-off options set ``xtrtol=7``, which restores the usual truncation
    tolerance. The bridges' own event timing is set by their breakpoints.
 
+Device bypass in ngspice
+   The sign-off options once held ``bypass=1``, which lets ngspice keep a
+   device's last currents while its terminal voltages move less than the
+   tolerances. It gave wrong answers. The vi_range DC sweep at tt printed a
+   saturation margin of -0.073 V where full evaluation gives +0.144 V, and in
+   the wake bench at tt the output's per-period average wandered by about
+   1 mV in the tail, so the output never stayed within 1 LSB (1.05 us against
+   0.725 us without bypass). The option is gone. It had saved about 15% of the
+   wake run's time.
+
 DAC, bias and drivers
 ---------------------
 

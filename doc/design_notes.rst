@@ -44,6 +44,13 @@ Device bypass in ngspice
    0.725 us without bypass). The option is gone. It had saved about 15% of the
    wake run's time.
 
+Memory of parallel sign-off runs
+   Each whole-circuit or tone run holds about 2.3 GB, most of it the kit's
+   model cards. Eight of them beside a few hand runs filled the machine's
+   24 GB, and the kernel killed one tone_off run, which sign-off counts as a
+   failed run. CI now starts no more runs at a time than the free memory holds
+   at 2.6 GB a run.
+
 DAC, bias and drivers
 ---------------------
 

@@ -39,7 +39,8 @@ First review
      - The whole-circuit transient does not fit CI.
      - Every bench's CPU time is measured and printed. corr_dnl uses one
        operating point per code.
-     - The whole run's CPU time at tt is recorded in the design notes.
+     - Each bench's CPU time at tt is in the README. The whole run is far
+       over its 25 CPU-min, which stays open in ``signoff/pending``.
    * - R4
      - high
      - A drawn core of unit devices extracts as about 9,800 MOSFETs.
@@ -71,20 +72,24 @@ First review
      - A V/I pair with PMOS diode loads leaves saturation over most of the
        input range.
      - Folded V/I with PMOS cascodes into the rings.
-     - vi_range bench, run at every corner by hand (design notes).
+     - vi_range bench, run at every corner by hand (README). Every input
+       device holds at tt and ss_cold. At ff_hot the DC sweep does not
+       converge yet, which is open.
    * - R9
      - medium
      - PD release races the 200 MHz divider and can leave the phase ring
        stopped or doubled.
      - Release synchronised by two flops, self-restoring one-hot ring.
-     - wake and adc_start release PD 0.1 ns before a CLK edge.
+     - wake and adc_start release PD 0.1 ns before a CLK edge. wake is met
+       at every corner. adc_start misses at tt and is open.
    * - R10
      - low
      - A switch gate at VDDDRV pushes the switch out of saturation at the
        lowest output.
      - Driver high level from a replica, one switch Vgs plus 0.1 V above the
        lowest output.
-     - cell_headroom bench, run at every corner by hand (design notes).
+     - cell_headroom bench, run at every corner by hand (README). The least
+       margin over vdsat is 0.149 V, at tt.
    * - R11
      - low
      - IREF keeps flowing in PD, 25 times the stretch limit.
@@ -94,7 +99,8 @@ First review
      - low
      - The thermal noise line left out the bias diode.
      - Budget restated at -76 dBFS.
-     - noise bench, an estimate from ``.noise``.
+     - noise bench, an estimate from ``.noise`` at every corner (README).
+       It misses the budget, most at ss_cold, and is open.
    * - R13
      - low
      - The loop sign is fixed nowhere, and a reversed ring subtraction or

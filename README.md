@@ -27,13 +27,53 @@ JSSC 2019, Sections II and III).
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic, the
-model or an extracted layout. Nothing is drawn yet, so every transistor figure is from
-the schematic.
+Nothing is drawn yet, so every transistor figure below comes from the schematic, with
+junction areas and estimated wire loads. The specification's rows are judged by
+`signoff run` in CI, which runs each bench at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C)
+and ff_hot (1.98 V, 105 C). A dash marks a corner where the bench printed no figure.
 
-| Row | Limit | Result | Run | Source |
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | @WHOLE_SNDR@ | whole |
+| SFDR, whole circuit | (printed) | @WHOLE_SFDR@ | whole |
+| power: analog and driver supplies | at most 12 mW at tt | @POWER@ | | | whole |
+| sfdr: DEM and MNC off, ADC off | at least 50 dBc | @OFF_SFDR@ | tone_off |
+| SNDR, DEM and MNC off, ADC off | (printed) | @OFF_SNDR@ | tone_off |
+| wake: PD release to 1 LSB | at most 1.0 us | @WAKE@ | wake |
+| adc_start: both rings within 5% | at most 1.0 us | @ADC@ | adc_start |
+| pd_current (stretch), ff_hot | at most 2 uA | | | @PD@ | pd |
+| corr_dnl: worst of 30 mismatch samples | at most 0.5 LSB | @DNL@ | corr_dnl |
+| rtl_bench, rtl_reset | 0 failures, 0 unknown outputs | 0, 0 | | | rtl |
+
+The benches with no row of their own were run once at each corner with
+`signoff sim` and are recorded here.
+
+| Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| main_typ: SNDR, whole circuit, tt | at least 56 dB | see signoff/pending and the CI log | whole, tt | schematic |
+| cell_headroom | lowest output (V) | 1.268 | 1.053 | 1.473 |
+| cell_headroom | switch, cascode, source Vds (V) | 0.441, 0.531, 0.296 | 0.496, 0.238, 0.319 | 0.664, 0.435, 0.374 |
+| cell_headroom | least margin over vdsat (V) | 0.149 | 0.181 | 0.205 |
+| vi_range | least input-device margin over vdsat, 1.0 to 1.98 V (V) | 0.144 | 0.124 | DC sweep did not converge |
+| vi_range | ring frequency over the input range (MHz) | 48.3 to 134.5 | measure failed | not reached |
+| noise | .noise estimate of bias, cell and loads (dBFS) | -72.7 | -64.9 | -73.2 |
+
+The noise of this clocked circuit is an estimate from `.noise` at one static code,
+because ngspice's devices are silent in a transient.
+
+## CPU time
+
+Each figure is the wall time of a one-thread ngspice run in the CI sign-off run, with one
+run to a core, so it is the run's CPU time to within a few percent.
+
+@CPU@
+
+The whole-circuit run misses the plan's 25 CPU-min by far, and CI takes about
+@CIMIN@ minutes on eight cores against the specification's aim of 30. The ADC costs
+about 1 CPU-s per simulated ns on its own (adc_start) and the array with its drivers
+about 0.8 (wake), so trimming one block cannot recover a factor of seven. What would is
+splitting the record in two: the ADC half runs on its own and writes the correction
+codes, and the DAC half replays them, which holds while the coefficients are fixed.
+That split is not built, so `whole_cpu_time` stays in `signoff/pending`.
 
 The whole list of what is not yet met or not yet built is `signoff/pending`, which CI
 prints.

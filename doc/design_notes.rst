@@ -54,6 +54,27 @@ Memory of parallel sign-off runs
 DAC, bias and drivers
 ---------------------
 
+LSB segment short of its weight (open)
+   The first tone_off run at tt gave 40.0 dB SNDR and 52.0 dBc SFDR with no
+   mismatch at all (CI run, schematic). Sampled where each period is flat,
+   the output has the right amplitude (0.447 V peak), and a least-squares fit
+   of the element weights to the DEM-off map puts every binary element of the
+   LSB segment 5 to 8% under its weight against the 64s. A DC operating point
+   of the bias and core at tt confirms it. A unit of the LSB segment (two
+   0.42/4 sources in parallel over two in series) gives 0.2261 uA and a unit
+   of the 64s (one 0.42/4 source) 0.2441 uA, 7.4% more, because the upper
+   pair of the stack sees body effect and a lower Vds. The fix is to build
+   the 64s from the same stacked unit, so that every unit shares the error.
+   With the weights fitted out, the rest of the error at tt is 0.46 mV rms,
+   about half an LSB.
+
+Record starting inside the start-up (open)
+   The tone benches begin their record at 250 ns, but the output only starts
+   to follow the code about 150 to 200 ns into the run, after the reset
+   release at 60 ns and the logic's pipeline. The first four samples of
+   the tone_off record at tt are off by 8 to 24 LSB. The record is to start
+   later, or the run from a state that the logic has already reached.
+
 Latch B reading latch A's latch nodes
    Latch B first evaluated from latch A's latch nodes, which are both high
    while A resets in PH0, so B's two sides shorted through its input pair and

@@ -94,7 +94,8 @@ First review
      - low
      - IREF keeps flowing in PD, 25 times the stretch limit.
      - A series switch opens the IREF pin in PD.
-     - pd bench, with IREF fed from VDDA through a resistor.
+     - pd bench, with IREF fed from VDDA through a resistor. It reads
+       4.22 uA at ff_hot against the 2 uA stretch row, which gates nothing.
    * - R12
      - low
      - The thermal noise line left out the bias diode.

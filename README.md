@@ -30,7 +30,8 @@ JSSC 2019, Sections II and III).
 Nothing is drawn yet, so every transistor figure below comes from the schematic, with
 junction areas and estimated wire loads. The specification's rows are judged by
 `signoff run` in CI, which runs each bench at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C)
-and ff_hot (1.98 V, 105 C). A dash marks a corner where the bench printed no figure.
+and ff_hot (1.98 V, 105 C). The first table comes from the CI sign-off run of this
+revision. A dash marks a corner where the bench printed no figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|

@@ -35,15 +35,15 @@ revision. A dash marks a corner where the bench printed no figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | @WHOLE_SNDR@ | whole |
-| SFDR, whole circuit | (printed) | @WHOLE_SFDR@ | whole |
-| power: analog and driver supplies | at most 12 mW at tt | @POWER@ | | | whole |
-| sfdr: DEM and MNC off, ADC off | at least 50 dBc | @OFF_SFDR@ | tone_off |
-| SNDR, DEM and MNC off, ADC off | (printed) | @OFF_SNDR@ | tone_off |
-| wake: PD release to 1 LSB | at most 1.0 us | @WAKE@ | wake |
-| adc_start: both rings within 5% | at most 1.0 us | @ADC@ | adc_start |
-| pd_current (stretch), ff_hot | at most 2 uA | | | @PD@ | pd |
-| corr_dnl: worst of 30 mismatch samples | at most 0.5 LSB | @DNL@ | corr_dnl |
+| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | in the CI log | in the CI log | in the CI log | whole |
+| SFDR, whole circuit | (printed) | in the CI log | in the CI log | in the CI log | whole |
+| power: analog and driver supplies | at most 12 mW at tt | in the CI log | | | whole |
+| sfdr: DEM and MNC off, ADC off | at least 50 dBc | 52.0 dBc | 43.7 dBc | 41.9 dBc | tone_off |
+| SNDR, DEM and MNC off, ADC off | (printed) | 40.0 dB | 28.3 dB | 30.5 dB | tone_off |
+| wake: PD release to 1 LSB | at most 1.0 us | 0.725 us | 0.875 us | 0.825 us | wake |
+| adc_start: both rings within 5% | at most 1.0 us | - | 0.290 us | - | adc_start |
+| pd_current (stretch), ff_hot | at most 2 uA | | | 4.22 uA | pd |
+| corr_dnl: worst of 30 mismatch samples | at most 0.5 LSB | 0.283 LSB (30 samples) | 0.313 LSB (30 samples) | 0.259 LSB (30 samples) | corr_dnl |
 | rtl_bench, rtl_reset | 0 failures, 0 unknown outputs | 0, 0 | | | rtl |
 
 The benches with no row of their own were run once at each corner with
@@ -66,12 +66,17 @@ because ngspice's devices are silent in a transient.
 Each figure is the wall time of a one-thread ngspice run in the CI sign-off run, with one
 run to a core, so it is the run's CPU time to within a few percent.
 
-@CPU@
+| Bench at tt | CPU-min |
+|---|---|
+| whole | about 115, estimated from the run's progress at 38 CPU-min |
+| tone_off | about 95, estimated the same way |
+| wake | 18.2 |
+| adc_start | 10.5 |
 
 The whole-circuit run misses the plan's 25 CPU-min by far, and CI takes about
-@CIMIN@ minutes on eight cores against the specification's aim of 30. The ADC costs
+120 minutes on eight cores against the specification's aim of 30. The ADC costs
 about 1 CPU-s per simulated ns on its own (adc_start) and the array with its drivers
-about 0.8 (wake), so trimming one block cannot recover a factor of seven. What would is
+about 0.9 (wake), so trimming one block cannot recover a factor of five. What would is
 splitting the record in two: the ADC half runs on its own and writes the correction
 codes, and the DAC half replays them, which holds while the coefficients are fixed.
 That split is not built, so `whole_cpu_time` stays in `signoff/pending`.

@@ -66,7 +66,9 @@ LSB segment short of its weight (open)
    pair of the stack sees body effect and a lower Vds. The fix is to build
    the 64s from the same stacked unit, so that every unit shares the error.
    With the weights fitted out, the rest of the error at tt is 0.46 mV rms,
-   about half an LSB.
+   about half an LSB. The same operating point gives a deficit of 6.7% at
+   ss_cold and 7.5% at ff_hot, so it does not explain why tone_off falls to
+   28.3 dB at ss_cold and 30.5 dB at ff_hot. That cause is not found yet.
 
 Record starting inside the start-up (open)
    The tone benches begin their record at 250 ns, but the output only starts

@@ -37,7 +37,7 @@ revision. A dash marks a corner where the bench printed no figure.
 |---|---|---|---|---|---|
 | main_typ, main_corners: SNDR, whole circuit | at least 56 dB | in the CI log | in the CI log | in the CI log | whole |
 | SFDR, whole circuit | (printed) | in the CI log | in the CI log | in the CI log | whole |
-| power: analog and driver supplies | at most 12 mW at tt | in the CI log | | | whole |
+| power: analog and driver supplies | at most 12 mW at tt | 4.22 mW | | | whole |
 | sfdr: DEM and MNC off, ADC off | at least 50 dBc | 52.0 dBc | 43.7 dBc | 41.9 dBc | tone_off |
 | SNDR, DEM and MNC off, ADC off | (printed) | 40.0 dB | 28.3 dB | 30.5 dB | tone_off |
 | wake: PD release to 1 LSB | at most 1.0 us | 0.725 us | 0.875 us | 0.825 us | wake |
@@ -68,8 +68,8 @@ run to a core, so it is the run's CPU time to within a few percent.
 
 | Bench at tt | CPU-min |
 |---|---|
-| whole | about 115, estimated from the run's progress at 38 CPU-min |
-| tone_off | about 95, estimated the same way |
+| whole | 113 |
+| tone_off | 85 |
 | wake | 18.2 |
 | adc_start | 10.5 |
 

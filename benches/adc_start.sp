@@ -135,5 +135,6 @@ else
   echo "rings not settled within the run"
   print counta countb drift
 end
+quit
 .endc
 .end

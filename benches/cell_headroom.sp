@@ -69,6 +69,7 @@ echo "vds_source_v = $&vds_source_v"
 echo "sat_margin_switch_v = $&sat_margin_switch_v"
 echo "sat_margin_cascode_v = $&sat_margin_cascode_v"
 echo "sat_margin_source_v = $&sat_margin_source_v"
+quit
 .endc
 
 .end

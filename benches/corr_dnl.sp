@@ -132,6 +132,7 @@ else
   echo "inl_lsb = $&inl_lsb"
   echo "step_31_32_lsb = $&step_31_32_lsb"
 end
+quit
 .endc
 
 .end

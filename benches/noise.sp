@@ -102,6 +102,7 @@ else
   echo "noise_uv = $&noise_uv"
   echo "noise_dbfs = $&noise_dbfs"
 end
+quit
 .endc
 
 .end

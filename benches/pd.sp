@@ -91,5 +91,7 @@ cclk40 clk40 0 50f
 set num_threads=1
 save i(vdda) i(vdrv)
 run
+* Batch ngspice runs a deck with .meas lines a second time unless the script quits.
+quit
 .endc
 .end

@@ -9,5 +9,6 @@ save v(outp) v(outn)
 run
 wrdata vout.txt v(outp)-v(outn)
 rusage totiter trantime tranpoints
+quit
 .endc
 .end

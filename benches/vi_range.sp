@@ -108,5 +108,6 @@ if ta1 gt 0 and ta2 gt 0 and tb1 gt 0 and tb2 gt 0
 else
   echo "ring period measurement failed"
 end
+quit
 .endc
 .end

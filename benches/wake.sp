@@ -82,6 +82,7 @@ else
   echo "final_vout_v = $&final"
   echo "settle_us = $&settle_us"
 end
+quit
 .endc
 
 .end

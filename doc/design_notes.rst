@@ -34,6 +34,15 @@ ngspice trtol with XSPICE devices
    sign-off options set ``xtrtol=7``, which restores the usual truncation
    tolerance. The bridges' own event timing is set by their breakpoints.
 
+Whole-circuit run done twice
+   After the whole bench had printed its power and written its waveform,
+   ngspice started the transient again. In batch mode a deck with ``.meas``
+   lines is run once more after its control script ends, here with the
+   cosimulated logic already torn down. A 60 ns run of the deck at tt showed
+   the second transient start. A whole run would thus take twice its time,
+   and the CI run of the first cut did not finish within its two hours. Every
+   control script now ends with ``quit``.
+
 Device bypass in ngspice
    The sign-off options once held ``bypass=1``, which lets ngspice keep a
    device's last currents while its terminal voltages move less than the

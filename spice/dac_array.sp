@@ -14,178 +14,130 @@
 * and with the kit's 3.4 mV um vth mismatch (about 1.6 times that at 0.42 um width) one unit
 * source has sigma(I)/I near 5%, so a unit of weight (four sources) is near 2.6%. The minimum
 * width and the overdrive fix this area, and the gate load of the whole core on VBN with it.
-* The LSB segment builds each unit source from four units, two in parallel over two in series.
-* That keeps W/L and the current of a unit, halves its sigma (about 1.3% per unit of weight) and
-* matches the 64s without a second geometry whose ratio would drift over the corners.
+* The LSB segment uses the same single unit source as the 64s, so its gain against them is set
+* by identical devices at the same Vds. A unit of two in parallel over two in series would halve
+* its sigma but gives 7% less current than a single device at every corner.
 * Cascodes are 0.42/0.5 per unit, in weak inversion with a vdsat near 0.1 V.
 
 * element 0, weight 1
 xc0a1 D0A1 VBNC s0a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu0a1 s0a1 VBN t0a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl0a1 t0a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs0a1 s0a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc0a2 D0A2 VBNC s0a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu0a2 s0a2 VBN t0a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl0a2 t0a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs0a2 s0a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc0b1 D0B1 VBNC s0b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu0b1 s0b1 VBN t0b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl0b1 t0b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs0b1 s0b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc0b2 D0B2 VBNC s0b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu0b2 s0b2 VBN t0b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl0b2 t0b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs0b2 s0b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * element 1, weight 1
 xc1a1 D1A1 VBNC s1a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu1a1 s1a1 VBN t1a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl1a1 t1a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1a1 s1a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc1a2 D1A2 VBNC s1a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu1a2 s1a2 VBN t1a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl1a2 t1a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1a2 s1a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc1b1 D1B1 VBNC s1b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu1b1 s1b1 VBN t1b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl1b1 t1b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1b1 s1b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc1b2 D1B2 VBNC s1b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu1b2 s1b2 VBN t1b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl1b2 t1b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1b2 s1b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * element 2, weight 2
 xc2a1 D2A1 VBNC s2a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu2a1 s2a1 VBN t2a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl2a1 t2a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2a1 s2a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc2a2 D2A2 VBNC s2a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu2a2 s2a2 VBN t2a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl2a2 t2a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2a2 s2a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc2b1 D2B1 VBNC s2b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu2b1 s2b1 VBN t2b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl2b1 t2b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2b1 s2b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc2b2 D2B2 VBNC s2b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu2b2 s2b2 VBN t2b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl2b2 t2b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2b2 s2b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * element 3, weight 2
 xc3a1 D3A1 VBNC s3a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu3a1 s3a1 VBN t3a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl3a1 t3a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs3a1 s3a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc3a2 D3A2 VBNC s3a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu3a2 s3a2 VBN t3a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl3a2 t3a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs3a2 s3a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc3b1 D3B1 VBNC s3b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu3b1 s3b1 VBN t3b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl3b1 t3b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs3b1 s3b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc3b2 D3B2 VBNC s3b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu3b2 s3b2 VBN t3b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl3b2 t3b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs3b2 s3b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * element 4, weight 4
 xc4a1 D4A1 VBNC s4a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu4a1 s4a1 VBN t4a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl4a1 t4a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs4a1 s4a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc4a2 D4A2 VBNC s4a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu4a2 s4a2 VBN t4a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl4a2 t4a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs4a2 s4a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc4b1 D4B1 VBNC s4b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu4b1 s4b1 VBN t4b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl4b1 t4b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs4b1 s4b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc4b2 D4B2 VBNC s4b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu4b2 s4b2 VBN t4b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl4b2 t4b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs4b2 s4b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * element 5, weight 4
 xc5a1 D5A1 VBNC s5a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu5a1 s5a1 VBN t5a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl5a1 t5a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs5a1 s5a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc5a2 D5A2 VBNC s5a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu5a2 s5a2 VBN t5a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl5a2 t5a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs5a2 s5a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc5b1 D5B1 VBNC s5b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu5b1 s5b1 VBN t5b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl5b1 t5b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs5b1 s5b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc5b2 D5B2 VBNC s5b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu5b2 s5b2 VBN t5b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl5b2 t5b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs5b2 s5b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * element 6, weight 8
 xc6a1 D6A1 VBNC s6a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu6a1 s6a1 VBN t6a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl6a1 t6a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs6a1 s6a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc6a2 D6A2 VBNC s6a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu6a2 s6a2 VBN t6a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl6a2 t6a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs6a2 s6a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc6b1 D6B1 VBNC s6b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu6b1 s6b1 VBN t6b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl6b1 t6b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs6b1 s6b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc6b2 D6B2 VBNC s6b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu6b2 s6b2 VBN t6b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl6b2 t6b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs6b2 s6b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * element 7, weight 8
 xc7a1 D7A1 VBNC s7a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu7a1 s7a1 VBN t7a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl7a1 t7a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs7a1 s7a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc7a2 D7A2 VBNC s7a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu7a2 s7a2 VBN t7a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl7a2 t7a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs7a2 s7a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc7b1 D7B1 VBNC s7b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu7b1 s7b1 VBN t7b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl7b1 t7b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs7b1 s7b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc7b2 D7B2 VBNC s7b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu7b2 s7b2 VBN t7b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl7b2 t7b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs7b2 s7b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * element 8, weight 16
 xc8a1 D8A1 VBNC s8a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu8a1 s8a1 VBN t8a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl8a1 t8a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs8a1 s8a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc8a2 D8A2 VBNC s8a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu8a2 s8a2 VBN t8a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl8a2 t8a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs8a2 s8a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc8b1 D8B1 VBNC s8b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu8b1 s8b1 VBN t8b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl8b1 t8b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs8b1 s8b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc8b2 D8B2 VBNC s8b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu8b2 s8b2 VBN t8b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl8b2 t8b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs8b2 s8b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * element 9, weight 16
 xc9a1 D9A1 VBNC s9a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu9a1 s9a1 VBN t9a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl9a1 t9a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs9a1 s9a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc9a2 D9A2 VBNC s9a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu9a2 s9a2 VBN t9a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl9a2 t9a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs9a2 s9a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc9b1 D9B1 VBNC s9b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu9b1 s9b1 VBN t9b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl9b1 t9b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs9b1 s9b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc9b2 D9B2 VBNC s9b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu9b2 s9b2 VBN t9b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl9b2 t9b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs9b2 s9b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * element 10, weight 32
 xc10a1 D10A1 VBNC s10a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu10a1 s10a1 VBN t10a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl10a1 t10a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs10a1 s10a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc10a2 D10A2 VBNC s10a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu10a2 s10a2 VBN t10a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl10a2 t10a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs10a2 s10a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc10b1 D10B1 VBNC s10b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu10b1 s10b1 VBN t10b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl10b1 t10b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs10b1 s10b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc10b2 D10B2 VBNC s10b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu10b2 s10b2 VBN t10b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl10b2 t10b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs10b2 s10b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * element 11, weight 32
 xc11a1 D11A1 VBNC s11a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu11a1 s11a1 VBN t11a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl11a1 t11a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs11a1 s11a1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc11a2 D11A2 VBNC s11a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu11a2 s11a2 VBN t11a2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl11a2 t11a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs11a2 s11a2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc11b1 D11B1 VBNC s11b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu11b1 s11b1 VBN t11b1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl11b1 t11b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs11b1 s11b1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xc11b2 D11B2 VBNC s11b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xu11b2 s11b2 VBN t11b2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xl11b2 t11b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs11b2 s11b2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * element 12, weight 64
 xc12a1 D12A1 VBNC s12a1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 m=64 mult=64 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -5,7 +5,11 @@
 * lvt throughout, because VR sits between 0.6 and 1.2 V over the input range and corners.
 * The coupling inverters match the main ones, which keeps the two rows complementary. At power-up
 * both rows sit at their common trip point and leave it within 15 to 35 ns in simulation.
-.param wmn=0.84 wmp=1.68 wcn=0.84 wcp=1.68 lenn=0.15 lenp=0.35
+* Each stage also takes a three-quarter size inverter from three stages back. Without it, three
+* or five evenly spaced edges circulate as stably as one, and noise at power-up decides how many
+* a ring starts with. The feed-forward opposes every multi-edge mode, so at tt three edges merge
+* into one within 100 ns (150 ns at half size) and the frequency moves by a few percent.
+.param wmn=0.84 wmp=1.68 wcn=0.84 wcp=1.68 wfn=0.64 wfp=1.26 lenn=0.15 lenp=0.35
 
 * stage 0
 xmpp0 P0 P14 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -16,6 +20,10 @@ xcpp0 P0 N0 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as=
 xcnp0 P0 N0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn0 N0 P0 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn0 N0 P0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp0 P0 P12 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp0 P0 P12 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn0 N0 N12 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn0 N0 N12 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * stage 1
 xmpp1 P1 P0 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -26,6 +34,10 @@ xcpp1 P1 N1 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as=
 xcnp1 P1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn1 N1 P1 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn1 N1 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp1 P1 P13 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp1 P1 P13 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn1 N1 N13 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn1 N1 N13 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * stage 2
 xmpp2 P2 P1 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -36,6 +48,10 @@ xcpp2 P2 N2 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as=
 xcnp2 P2 N2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn2 N2 P2 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn2 N2 P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp2 P2 P14 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp2 P2 P14 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn2 N2 N14 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn2 N2 N14 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * stage 3
 xmpp3 P3 P2 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -46,6 +62,10 @@ xcpp3 P3 N3 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as=
 xcnp3 P3 N3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn3 N3 P3 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn3 N3 P3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp3 P3 P0 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp3 P3 P0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn3 N3 N0 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn3 N3 N0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * stage 4
 xmpp4 P4 P3 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -56,6 +76,10 @@ xcpp4 P4 N4 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as=
 xcnp4 P4 N4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn4 N4 P4 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn4 N4 P4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp4 P4 P1 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp4 P4 P1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn4 N4 N1 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn4 N4 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * stage 5
 xmpp5 P5 P4 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -66,6 +90,10 @@ xcpp5 P5 N5 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as=
 xcnp5 P5 N5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn5 N5 P5 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn5 N5 P5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp5 P5 P2 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp5 P5 P2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn5 N5 N2 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn5 N5 N2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * stage 6
 xmpp6 P6 P5 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -76,6 +104,10 @@ xcpp6 P6 N6 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as=
 xcnp6 P6 N6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn6 N6 P6 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn6 N6 P6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp6 P6 P3 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp6 P6 P3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn6 N6 N3 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn6 N6 N3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * stage 7
 xmpp7 P7 P6 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -86,6 +118,10 @@ xcpp7 P7 N7 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as=
 xcnp7 P7 N7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn7 N7 P7 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn7 N7 P7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp7 P7 P4 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp7 P7 P4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn7 N7 N4 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn7 N7 N4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * stage 8
 xmpp8 P8 P7 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -96,6 +132,10 @@ xcpp8 P8 N8 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as=
 xcnp8 P8 N8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn8 N8 P8 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn8 N8 P8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp8 P8 P5 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp8 P8 P5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn8 N8 N5 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn8 N8 N5 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * stage 9
 xmpp9 P9 P8 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -106,6 +146,10 @@ xcpp9 P9 N9 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as=
 xcnp9 P9 N9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn9 N9 P9 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn9 N9 P9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp9 P9 P6 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp9 P9 P6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn9 N9 N6 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn9 N9 N6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * stage 10
 xmpp10 P10 P9 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -116,6 +160,10 @@ xcpp10 P10 N10 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} 
 xcnp10 P10 N10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn10 N10 P10 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn10 N10 P10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp10 P10 P7 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp10 P10 P7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn10 N10 N7 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn10 N10 N7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * stage 11
 xmpp11 P11 P10 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -126,6 +174,10 @@ xcpp11 P11 N11 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} 
 xcnp11 P11 N11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn11 N11 P11 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn11 N11 P11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp11 P11 P8 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp11 P11 P8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn11 N11 N8 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn11 N11 N8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * stage 12
 xmpp12 P12 P11 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -136,6 +188,10 @@ xcpp12 P12 N12 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} 
 xcnp12 P12 N12 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn12 N12 P12 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn12 N12 P12 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp12 P12 P9 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp12 P12 P9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn12 N12 N9 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn12 N12 N9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * stage 13
 xmpp13 P13 P12 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -146,6 +202,10 @@ xcpp13 P13 N13 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} 
 xcnp13 P13 N13 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn13 N13 P13 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn13 N13 P13 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp13 P13 P10 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp13 P13 P10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn13 N13 N10 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn13 N13 N10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * stage 14
 xmpp14 P14 P13 VR VR sky130_fd_pr__pfet_01v8_lvt w={wmp} l={lenp} ad={wmp*0.29} as={wmp*0.29} pd={2*(wmp+0.29)} ps={2*(wmp+0.29)}
@@ -156,6 +216,10 @@ xcpp14 P14 N14 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} 
 xcnp14 P14 N14 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
 xcpn14 N14 P14 VR VR sky130_fd_pr__pfet_01v8_lvt w={wcp} l={lenp} ad={wcp*0.29} as={wcp*0.29} pd={2*(wcp+0.29)} ps={2*(wcp+0.29)}
 xcnn14 N14 P14 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wcn} l={lenn} ad={wcn*0.29} as={wcn*0.29} pd={2*(wcn+0.29)} ps={2*(wcn+0.29)}
+xfpp14 P14 P11 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnp14 P14 P11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
+xfpn14 N14 N11 VR VR sky130_fd_pr__pfet_01v8_lvt w={wfp} l={lenp} ad={wfp*0.29} as={wfp*0.29} pd={2*(wfp+0.29)} ps={2*(wfp+0.29)}
+xfnn14 N14 N11 VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wfn} l={lenn} ad={wfn*0.29} as={wfn*0.29} pd={2*(wfn+0.29)} ps={2*(wfn+0.29)}
 
 * supply reservoir
 * About 70 fF holds VR through each stage edge. The pole it makes with the ring sits far above

@@ -43,6 +43,18 @@ Whole-circuit run done twice
    and the CI run of the first cut did not finish within its two hours. Every
    control script now ends with ``quit``.
 
+Simulator tolerances and run time
+   With ``xtrtol=7`` a 128-sample tone_off run at tt took 4677 s of transient
+   time, and the whole run was stopped after 70 minutes at 80 of its 142
+   periods, with six other runs sharing the machine. That would not fit CI.
+   ``xtrtol=20`` with ``chgtol=1e-13`` took tone_off to 3313 s and the whole
+   run to 4024 s, and moved tone_off at tt from 53.9 to 52.8 dB SNDR and from
+   64.7 to 63.2 dBc SFDR (single-corner runs, record at 350 ns, schematic).
+   Flat parts of the two waveforms agree within 0.2 LSB, but the edges differ
+   by about 1.8 LSB rms averaged over a period, so about 1 dB of the figure is
+   the simulator's. A looser ``reltol=2e-3`` was faster still but left 2 LSB
+   rms of scatter on the flat parts (45.0 dB), so reltol stays at 1e-3.
+
 Device bypass in ngspice
    The sign-off options once held ``bypass=1``, which lets ngspice keep a
    device's last currents while its terminal voltages move less than the
@@ -63,28 +75,33 @@ Memory of parallel sign-off runs
 DAC, bias and drivers
 ---------------------
 
-LSB segment short of its weight (open)
+LSB segment short of its weight
    The first tone_off run at tt gave 40.0 dB SNDR and 52.0 dBc SFDR with no
-   mismatch at all (CI run, schematic). Sampled where each period is flat,
-   the output has the right amplitude (0.447 V peak), and a least-squares fit
-   of the element weights to the DEM-off map puts every binary element of the
-   LSB segment 5 to 8% under its weight against the 64s. A DC operating point
-   of the bias and core at tt confirms it. A unit of the LSB segment (two
-   0.42/4 sources in parallel over two in series) gives 0.2261 uA and a unit
-   of the 64s (one 0.42/4 source) 0.2441 uA, 7.4% more, because the upper
-   pair of the stack sees body effect and a lower Vds. The fix is to build
-   the 64s from the same stacked unit, so that every unit shares the error.
-   With the weights fitted out, the rest of the error at tt is 0.46 mV rms,
-   about half an LSB. The same operating point gives a deficit of 6.7% at
-   ss_cold and 7.5% at ff_hot, so it does not explain why tone_off falls to
-   28.3 dB at ss_cold and 30.5 dB at ff_hot. That cause is not found yet.
+   mismatch at all (CI run, schematic). A least-squares fit of the element
+   weights to the DEM-off map put every binary element of the LSB segment 5
+   to 8% under its weight against the 64s. A unit of the LSB segment was two
+   0.42/4 sources in parallel over two in series, and a DC operating point of
+   the bias and core gave 0.2261 uA for it against 0.2441 uA for a single
+   0.42/4 source of the 64s (7.4% at tt, 6.7% at ss_cold, 7.5% at ff_hot). A
+   deeper stack only narrows the gap (3.5% for two over four of 0.42/2 against
+   two 0.42/2 in series). With DEM on, the top block moves up to 126 units
+   between the segment and the 64s at random, so the deficit became noise,
+   and the whole run at tt gave 33.2 dB. The LSB segment now uses the same
+   single source as the 64s, which makes the ratio exact at every corner. Its
+   sigma is that of the 64s (near 3% a unit of weight), not the 1.5% of the
+   plan, which leaves about 0.27% of random segment gain against the 64s.
+   tone_off at tt went to 53.9 dB and 64.7 dBc with the record still at
+   350 ns, and the whole run to 54.5 dB and 64.6 dBc with the looser
+   simulator tolerances (single-corner runs, schematic).
 
-Record starting inside the start-up (open)
-   The tone benches begin their record at 250 ns, but the output only starts
-   to follow the code about 150 to 200 ns into the run, after the reset
-   release at 60 ns and the logic's pipeline. The first four samples of
-   the tone_off record at tt are off by 8 to 24 LSB. The record is to start
-   later, or the run from a state that the logic has already reached.
+Record starting inside the start-up
+   With the record at 250 ns, and then at 350 ns, the first twelve samples of
+   tone_off at tt still carried a few LSB of error (up to 3.6 LSB at 400 ns,
+   under 0.5 LSB after 650 ns, single-corner run). The error follows the
+   signal, so it is the array's gain settling after the drivers start
+   switching from the operating point. Later samples fit the DEM-off map to
+   0.2 to 0.4 LSB rms where the output is flat. The record now starts at
+   750 ns, which costs 11% more run time.
 
 Latch B reading latch A's latch nodes
    Latch B first evaluated from latch A's latch nodes, which are both high
@@ -136,6 +153,26 @@ Sampler clock with the ADC off
 
 ADC
 ---
+
+Rings starting with three edges
+   At tt adc_start printed no figure, because ring B started with three edges
+   circulating and its period pattern never settled. In the 15-stage ring with
+   full-strength coupling inverters, three or five evenly spaced edges run as
+   stably as one, and noise at power-up picks the mode, on silicon as in
+   simulation. Each stage now also takes a three-quarter size inverter from
+   three stages back, which works against every multi-edge mode, so three
+   edges merge into one in under 80 ns (ring alone at 72 uA, tt). adc_start
+   then gives 0.213 us at tt and 0.301 us at ss_cold (single-corner runs,
+   schematic). The feed-forward widens the tt tuning range from 48.3 to
+   134.5 MHz to 44.5 to 148.9 MHz.
+
+Ring current overshoot after fast charge (open)
+   At ff_hot adc_start still prints no figure. The VBN helper is fed from
+   VDDA through a resistor, so at 1.98 V, low resistance and 105 C its current
+   overshoots, and the ring current is 45% over its final value when the
+   window closes (9% at tt). VBN then decays for about 700 ns (bias with ring
+   loads, ff_hot, schematic). The helper current is to be a fixed multiple of
+   IREF, sized so that ss_cold does not lose its wake margin.
 
 Folding sources in triode
    The first cascode-gate diode (w=1 l=0.5) held the folding nodes at 1.67 V,

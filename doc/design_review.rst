@@ -40,7 +40,9 @@ First review
      - Every bench's CPU time is measured and printed. corr_dnl uses one
        operating point per code.
      - Each bench's CPU time at tt is in the README. The whole run is far
-       over its 25 CPU-min, which stays open in ``signoff/pending``.
+       over its 25 CPU-min, which stays open in ``signoff/pending``. A whole
+       deck that ngspice ran twice (``.meas`` in batch mode) and looser
+       tolerances are in the design notes.
    * - R4
      - high
      - A drawn core of unit devices extracts as about 9,800 MOSFETs.
@@ -53,7 +55,10 @@ First review
      - Error budget restated, LSB-segment units near 1.5%, carry held to about
        0.2 of its LSB.
      - corr_dnl prints the 31 to 32 step. The in-band error comes with the mnc
-       bench.
+       bench. The 1.5% units, built as stacks, ran 7.4% short of the 64s, a
+       larger sawtooth than the one they were to prevent. The LSB segment now
+       uses the 64s' unit (near 3%), so the budget's LSB-segment term is to be
+       restated with the model (design notes).
    * - R6
      - medium
      - A fully parallel MNC engine is about 43,000 cells.
@@ -81,7 +86,8 @@ First review
        stopped or doubled.
      - Release synchronised by two flops, self-restoring one-hot ring.
      - wake and adc_start release PD 0.1 ns before a CLK edge. wake is met
-       at every corner. adc_start misses at tt and is open.
+       at every corner. adc_start is met at tt and ss_cold, and open at ff_hot
+       (design notes).
    * - R10
      - low
      - A switch gate at VDDDRV pushes the switch out of saturation at the

@@ -30,56 +30,76 @@ JSSC 2019, Sections II and III).
 Nothing is drawn yet, so every transistor figure below comes from the schematic, with
 junction areas and estimated wire loads. The specification's rows are judged by
 `signoff run` in CI, which runs each bench at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C)
-and ff_hot (1.98 V, 105 C). The first table comes from the CI sign-off run of this
-revision. A dash marks a corner where the bench printed no figure.
+and ff_hot (1.98 V, 105 C). The first table comes from a CI run of `.ci/run` on a clean
+clone of this revision (later changes touch only `signoff/pending` and the documents).
+A dash marks a corner where the bench printed no figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | in the CI log | in the CI log | in the CI log | whole |
-| SFDR, whole circuit | (printed) | in the CI log | in the CI log | in the CI log | whole |
-| power: analog and driver supplies | at most 12 mW at tt | 4.22 mW | | | whole |
-| sfdr: DEM and MNC off, ADC off | at least 50 dBc | 52.0 dBc | 43.7 dBc | 41.9 dBc | tone_off |
-| SNDR, DEM and MNC off, ADC off | (printed) | 40.0 dB | 28.3 dB | 30.5 dB | tone_off |
-| wake: PD release to 1 LSB | at most 1.0 us | 0.725 us | 0.875 us | 0.825 us | wake |
-| adc_start: both rings within 5% | at most 1.0 us | - | 0.290 us | - | adc_start |
-| pd_current (stretch), ff_hot | at most 2 uA | | | 4.22 uA | pd |
-| corr_dnl: worst of 30 mismatch samples | at most 0.5 LSB | 0.283 LSB (30 samples) | 0.313 LSB (30 samples) | 0.259 LSB (30 samples) | corr_dnl |
+| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 56.6 dB | 32.8 dB | 52.8 dB | whole |
+| SFDR, whole circuit | (printed) | 66.6 dBc | 44.1 dBc | 61.8 dBc | whole |
+| ADC SNDR from the decimated codes | (printed) | 37.9 dB | 32.3 dB | 2.0 dB | whole |
+| power: analog and driver supplies | at most 12 mW at tt | 4.24 mW | 3.33 mW | 5.11 mW | whole |
+| sfdr: DEM and MNC off, ADC off | at least 50 dBc, extracted core | 67.1 dBc | 63.6 dBc | 63.5 dBc | tone_off |
+| SNDR, DEM and MNC off, ADC off | (printed) | 58.6 dB | 53.1 dB | 52.6 dB | tone_off |
+| wake: PD release to 1 LSB | at most 1.0 us | 0.600 us | 0.800 us | 0.750 us | wake |
+| adc_start: both rings within 5% | at most 1.0 us | 0.213 us | 0.302 us | - | adc_start |
+| pd_current (stretch), ff_hot | at most 2 uA | | | 4.84 uA | pd |
+| corr_dnl: worst of 30 mismatch samples | at most 0.5 LSB | 0.283 LSB | 0.313 LSB | 0.259 LSB | corr_dnl |
 | rtl_bench, rtl_reset | 0 failures, 0 unknown outputs | 0, 0 | | | rtl |
 
+main_typ is met with 0.6 dB to spare. The tone_off figures move by about 1 dB with the
+simulator's truncation tolerance (design notes), so that margin is within the
+simulation's own accuracy. The sfdr figures are those of the schematic core, so the
+row's extracted-core condition is still open. At ss_cold the whole run loses some 20 dB
+against tone_off, and the cause is not found yet.
+
 The benches with no row of their own were run once at each corner with
-`signoff sim` and are recorded here.
+`signoff sim` and are recorded here. cell_headroom and noise were run on this revision.
+vi_range was run at tt after the ring feed-forward was added, and at ss_cold and ff_hot
+only before it.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cell_headroom | lowest output (V) | 1.268 | 1.053 | 1.473 |
-| cell_headroom | switch, cascode, source Vds (V) | 0.441, 0.531, 0.296 | 0.496, 0.238, 0.319 | 0.664, 0.435, 0.374 |
+| cell_headroom | lowest output (V) | 1.266 | 1.051 | 1.471 |
+| cell_headroom | switch, cascode, source Vds (V) | 0.439, 0.531, 0.296 | 0.494, 0.237, 0.319 | 0.662, 0.435, 0.374 |
 | cell_headroom | least margin over vdsat (V) | 0.149 | 0.181 | 0.205 |
 | vi_range | least input-device margin over vdsat, 1.0 to 1.98 V (V) | 0.144 | 0.124 | DC sweep did not converge |
-| vi_range | ring frequency over the input range (MHz) | 48.3 to 134.5 | measure failed | not reached |
-| noise | .noise estimate of bias, cell and loads (dBFS) | -72.7 | -64.9 | -73.2 |
+| vi_range | ring frequency over the input range (MHz) | measure failed | measure failed | not reached |
+| noise | .noise estimate of bias, cell and loads (dBFS) | -72.3 | -64.7 | -72.7 |
+
+At tt the vi_range measure now fails because ring A makes fewer than six rising
+crossings between 60 and 180 ns at the lowest input. A copy of the deck that runs to
+300 ns and counts from 100 ns gives 44.5 to 148.9 MHz.
 
 The noise of this clocked circuit is an estimate from `.noise` at one static code,
 because ngspice's devices are silent in a transient.
 
 ## CPU time
 
-Each figure is the wall time of a one-thread ngspice run in the CI sign-off run, with one
-run to a core, so it is the run's CPU time to within a few percent.
+Each figure is the wall time of a one-thread ngspice run in the CI run above, with eight
+runs sharing eight cores, so it is close to the run's CPU time but includes the slowdown
+that eight runs cause each other. A whole or tone_off run covers 750 ns of start-up and
+128 periods.
 
-| Bench at tt | CPU-min |
+| Bench at tt | Minutes |
 |---|---|
-| whole | 113 |
-| tone_off | 85 |
-| wake | 18.2 |
-| adc_start | 10.5 |
+| whole | 88.8 |
+| tone_off | 72.2 |
+| wake | 13.5 |
+| adc_start | 11.5 |
+| pd (ff_hot) | 7.0 |
+| corr_dnl, one sample | 0.1 |
 
-The whole-circuit run misses the plan's 25 CPU-min by far, and CI takes about
-120 minutes on eight cores against the specification's aim of 30. The ADC costs
-about 1 CPU-s per simulated ns on its own (adc_start) and the array with its drivers
-about 0.9 (wake), so trimming one block cannot recover a factor of five. What would is
-splitting the record in two: the ADC half runs on its own and writes the correction
-codes, and the DAC half replays them, which holds while the coefficients are fixed.
-That split is not built, so `whole_cpu_time` stays in `signoff/pending`.
+The whole CI run took 94 minutes. The whole-circuit run misses the plan's 25 CPU-min
+by far. In a 400 ns tone_off run at tt with the earlier `xtrtol=7`, about 250 time
+points fell in every 25 ns period, in bursts after each edge of the 200 MHz clock,
+whether the data moved or not, and each point took some five Newton iterations over
+about 3,000 devices, so trimming one block cannot recover a factor of
+three. What would is splitting the record in two: the ADC half runs on its own and
+writes the correction codes, and the DAC half replays them, which holds while the
+coefficients are fixed. That split is not built, so `whole_cpu_time` stays in
+`signoff/pending`.
 
 The whole list of what is not yet met or not yet built is `signoff/pending`, which CI
 prints.

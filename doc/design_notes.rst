@@ -103,6 +103,16 @@ Record starting inside the start-up
    0.2 to 0.4 LSB rms where the output is flat. The record now starts at
    750 ns, which costs 11% more run time.
 
+Wrong output levels at ss_cold with DEM on (open)
+   The whole run at ss_cold gives 32.8 dB against 56.6 dB at tt (CI run,
+   schematic). Where the output is flat it misses the code by 10 LSB rms, with
+   single samples up to 53 LSB off, while at tt the same fit leaves 0.18 LSB
+   and tone_off at ss_cold, with DEM off, leaves 0.16 LSB. Some element thus
+   takes a wrong value at ss_cold when DEM moves the bits every period. Which
+   element and which edge is not found yet. A late element bit against latch
+   A's evaluation in PH1 is the first suspect, because the kit buffers that
+   carry the bits are slowest at ss_cold.
+
 Latch B reading latch A's latch nodes
    Latch B first evaluated from latch A's latch nodes, which are both high
    while A resets in PH0, so B's two sides shorted through its input pair and

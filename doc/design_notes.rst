@@ -108,10 +108,13 @@ Wrong output levels at ss_cold with DEM on (open)
    schematic). Where the output is flat it misses the code by 10 LSB rms, with
    single samples up to 53 LSB off, while at tt the same fit leaves 0.18 LSB
    and tone_off at ss_cold, with DEM off, leaves 0.16 LSB. Some element thus
-   takes a wrong value at ss_cold when DEM moves the bits every period. Which
-   element and which edge is not found yet. A late element bit against latch
-   A's evaluation in PH1 is the first suspect, because the kit buffers that
-   carry the bits are slowest at ss_cold.
+   takes a wrong value at ss_cold when DEM moves the bits every period. A
+   1.25 us probe run of the whole deck at ss_cold with the element bits and
+   latch A's outputs saved showed a flat level about 55 LSB low (near one 64)
+   for some codes. There every bit reaches the drivers 19.4 ns before PH1
+   rises and 0.35 ns after it falls, and latch A of all 28 elements decides
+   as its bit says in all 38 periods. The fault thus lies after latch A, in
+   latch B, the gate drive or the cell, and is not found yet.
 
 Latch B reading latch A's latch nodes
    Latch B first evaluated from latch A's latch nodes, which are both high

@@ -101,7 +101,16 @@ module mnc_engine #(
     end
   end
 
-  assign c = c_pipe[(P+1)*28 +: 28];
+  // The element bits leave on the falling clk40 edge, at the start of PH4. Latch A
+  // evaluates in PH1, so a bit then changes 10 ns after it closes and 10 ns before
+  // it opens again. Launched on the rising edge, a bit changed as PH1 fell and could
+  // overwrite latch A through its still-open tail at ss_cold.
+  always_ff @(negedge clk40 or negedge rst40_n) begin
+    if (!rst40_n)
+      c <= '0;
+    else
+      c <= c_pipe[(P+1)*28 +: 28];
+  end
 
   // Correction FIR. The coefficients keep their reset values until the
   // correlators are fitted to the write port.

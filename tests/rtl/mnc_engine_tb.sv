@@ -453,11 +453,6 @@ module mnc_engine_tb;
     edge_count++;
     #4;
     if (check_path) begin
-      if (c !== c_history[(edge_count - 1 - P - 1) % 1024])
-        fail("c is not the DEM output delayed P + 1 edges");
-      if (code_sum(c) != d_history[(edge_count - 1 - P - 1) % 1024] + 63)
-        fail($sformatf("c sums to %0d for d = %0d", code_sum(c),
-                       d_history[(edge_count - 1 - P - 1) % 1024]));
       // mnc_en passes two flops
       if (adc_off !== (pd | ~mnc_history[(edge_count - 2) % 1024]))
         fail("adc_off does not follow pd and mnc_en");
@@ -465,6 +460,18 @@ module mnc_engine_tb;
         fail("x is not mid code with the ADC off");
       if (mnc_history[(edge_count - 3) % 1024] && x !== expected_x(edge_count - 1))
         fail($sformatf("x = %0d, expected %0d", x, expected_x(edge_count - 1)));
+    end
+  end
+
+  // c leaves on the falling edge, half a period after the last rising one
+  always @(negedge clk40) begin
+    #2;
+    if (check_path) begin
+      if (c !== c_history[(edge_count - 1 - P - 1) % 1024])
+        fail("c is not the DEM output delayed P + 1 edges");
+      if (code_sum(c) != d_history[(edge_count - 1 - P - 1) % 1024] + 63)
+        fail($sformatf("c sums to %0d for d = %0d", code_sum(c),
+                       d_history[(edge_count - 1 - P - 1) % 1024]));
     end
   end
 

@@ -21,8 +21,8 @@ vddd vddd 0 {vddd}
 iref vdda iref {iref_ua*1u}
 rref vdda iref 10meg
 
-* 200 MHz clock through 50 ohm with 50 ps edges
-vclk clk_src 0 pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+* 200 MHz clock through 50 ohm with a clock buffer's 150 ps edges
+vclk clk_src 0 pulse(0 {vdd} 2.5n 150p 150p 2.35n 5n)
 rclk clk_src clk 50
 
 * mode pins

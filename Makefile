@@ -52,6 +52,25 @@ wake:
 mismatch:
 	$(SIGNOFF) sim $(CONFIG) corr_dnl --out $(BUILD)/mismatch
 
+# main current-source core: drawn, checked, extracted and merged
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CONFIG := signoff/dac_core.toml
+
+.PHONY: core pex
+core:
+	@mkdir -p $(BUILD)/layout
+	@rm -f $(BUILD)/layout/dac_core.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/dac_core.tcl > $(BUILD)/layout/magic.log 2>&1
+	@test -s $(BUILD)/layout/dac_core.gds || { grep -i error $(BUILD)/layout/magic.log; exit 1; }
+	@tail -n 1 $(BUILD)/layout/magic.log
+
+# Magic's own netlist comes first (merged set empty), then its parallel units are merged.
+pex: core
+	$(SIGNOFF) run $(CORE_CONFIG) --only drc,lvs -D merged=
+	$(SIGNOFF) extract $(CORE_CONFIG) -D merged= dac_core
+	$(PYTHON) scripts/merge_units.py $(BUILD)/extracted/dac_core.spice $(BUILD)/layout/dac_core_merged.spice
+
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
 

@@ -1,6 +1,8 @@
 zinmnc cell headroom at full scale
 * Bias, array and loads at code 1086, so OUTN carries the full 1.062 mA and sits at the lowest
-* output of the corner. Element 27 (a 64 with C = 1) is read at the end of PH4 of the second period.
+* output of the corner. Element 0 (a 1 with C = 1, whose midpoint is labelled in the drawn core)
+* is read at the end of PH4 of the second period. The core devices' own vdsat needs the
+* schematic (signoff sim --schematic), because the extracted devices are renumbered.
 
 .include ../spice/bias.sp
 .include ../spice/dac_cell.sp
@@ -29,46 +31,38 @@ rph0 ph0_s ph0 100
 vph1 ph1_s 0 pulse(0 {vdd} 5n 60p 60p 4.94n 25n)
 rph1 ph1_s ph1 100
 
-* code 1086: every 64 plus 32, 16, 8, 4 and 2
+* code 1086: every 64 plus 32, 16, 8, 4 and both 1s
 vc1 c1_s 0 {vddd}
 rc1 c1_s c1 100
 vc0 c0_s 0 0
 rc0 c0_s c0 100
 
 xbias iref vbn vbnc vh pds pdsb fc vdda vdddrv 0 bias
-xarray outp outn c0 c0 c1 c0 c1 c0 c1 c0 c1 c0 c1 c0
+xarray outp outn c1 c1 c0 c0 c1 c0 c1 c0 c1 c0 c1 c0
 + c1 c1 c1 c1 c1 c1 c1 c1 c1 c1 c1 c1 c1 c1 c1 c1
 + ph0 ph1 vbn vbnc vh vdddrv 0 dac_array
 xload outp outn vdda 0 dac_load
 
-.save v(outn) v(xarray.d27a1) v(xarray.xcore.s27a1)
-.save @m.xarray.xcell27.xa1n.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xarray.xcore.xc27a1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xarray.xcore.xs27a1.msky130_fd_pr__nfet_01v8[vdsat]
+.save v(outn) v(xarray.d0a1) v(xarray.xcore.s0a1)
+.save @m.xarray.xcell0.xa1n.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
 option klu
 tran 20p 49.5n
 meas tran vout_low find v(outn) at=49.5n
-meas tran vd find v(xarray.d27a1) at=49.5n
-meas tran vs find v(xarray.xcore.s27a1) at=49.5n
-meas tran sat_sw find @m.xarray.xcell27.xa1n.msky130_fd_pr__nfet_01v8[vdsat] at=49.5n
-meas tran sat_cas find @m.xarray.xcore.xc27a1.msky130_fd_pr__nfet_01v8[vdsat] at=49.5n
-meas tran sat_src find @m.xarray.xcore.xs27a1.msky130_fd_pr__nfet_01v8[vdsat] at=49.5n
+meas tran vd find v(xarray.d0a1) at=49.5n
+meas tran vs find v(xarray.xcore.s0a1) at=49.5n
+meas tran sat_sw find @m.xarray.xcell0.xa1n.msky130_fd_pr__nfet_01v8[vdsat] at=49.5n
 let vds_switch_v = vout_low - vd
 let vds_cascode_v = vd - vs
 let vds_source_v = vs
 let sat_margin_switch_v = vds_switch_v - sat_sw
-let sat_margin_cascode_v = vds_cascode_v - sat_cas
-let sat_margin_source_v = vds_source_v - sat_src
 echo "vout_low_v = $&vout_low"
 echo "vds_switch_v = $&vds_switch_v"
 echo "vds_cascode_v = $&vds_cascode_v"
 echo "vds_source_v = $&vds_source_v"
 echo "sat_margin_switch_v = $&sat_margin_switch_v"
-echo "sat_margin_cascode_v = $&sat_margin_cascode_v"
-echo "sat_margin_source_v = $&sat_margin_source_v"
 quit
 .endc
 

@@ -5,7 +5,7 @@
 * Main and coupling inverters 0.84/0.15 NMOS and 1.68/0.35 PMOS, feed-forward 0.64/0.15 and
 * 1.26/0.35. Sizes are written out on every device, because subcircuit parameter expressions
 * cost ngspice over two minutes of netlist parsing in every run that holds the rings.
-* lvt throughout, because VR sits between 0.6 and 1.2 V over the input range and corners.
+* lvt throughout, because VR sits between 0.5 and 0.9 V over the input range and corners.
 * The coupling inverters match the main ones, which keeps the two rows complementary. At power-up
 * both rows sit at their common trip point and leave it within 15 to 35 ns in simulation.
 * Each stage also takes a three-quarter size inverter from three stages back. Without it, three

@@ -9,8 +9,8 @@ FIRST_EDGE_NS = 42.575
 EDGE_NS = 0.08
 ELEMENTS = (0, 6, 8, 12)
 WARM_UP = 4
-HOLD_STEPS = [-12.5 + 0.5 * i for i in range(9)]
-SETUP_STEPS = [11.0 + 0.5 * i for i in range(11)]
+HOLD_STEPS = [-11.5 + 0.5 * i for i in range(7)]
+SETUP_STEPS = [13.0 + 0.5 * i for i in range(7)]
 
 
 def lfsr_bits(seed=0x5A5A):

@@ -84,7 +84,7 @@ cfcx fcx 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 50p 1.22u 0 0.5n
+tran 50p 1.45u 0 0.5n
 wrdata launch.txt v(clk40) v(c0) v(c6) v(c8) v(c12)
 + v(xarray.ga1p0) v(xarray.ga2n0) v(xarray.gb1p0) v(xarray.gb2n0)
 + v(xarray.ga1p6) v(xarray.ga2n6) v(xarray.gb1p6) v(xarray.gb2n6)

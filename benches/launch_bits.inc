@@ -46,6 +46,15 @@
 * launch 43 0.00 0 1 0 1 random
 * launch 44 0.00 1 0 1 0 before
 * launch 45 16.00 0 1 0 1 setup
+* launch 46 0.00 1 0 0 0 random
+* launch 47 0.00 0 1 0 1 before
+* launch 48 16.50 1 0 1 0 setup
+* launch 49 0.00 1 0 1 0 random
+* launch 50 0.00 1 0 1 0 before
+* launch 51 17.00 0 1 0 1 setup
+* launch 52 0.00 0 0 1 0 random
+* launch 53 0.00 0 1 0 1 before
+* launch 54 17.50 1 0 1 0 setup
 vbit0 bit0_s 0 pwl(
 + 0 0 42.535n 0 42.615n {vddd} 117.535n {vddd} 117.615n 0 181.035n 0
 + 181.115n {vddd} 217.535n {vddd} 217.615n 0 242.535n 0 242.615n {vddd} 256.535n {vddd}
@@ -56,7 +65,9 @@ vbit0 bit0_s 0 pwl(
 + 730.615n 0 806.035n 0 806.115n {vddd} 817.535n {vddd} 817.615n 0 842.535n 0
 + 842.615n {vddd} 881.535n {vddd} 881.615n 0 957.035n 0 957.115n {vddd} 1032.535n {vddd}
 + 1032.615n 0 1108.035n 0 1108.115n {vddd} 1117.535n {vddd} 1117.615n 0 1142.535n 0
-+ 1142.615n {vddd} 1183.535n {vddd} 1183.615n 0
++ 1142.615n {vddd} 1183.535n {vddd} 1183.615n 0 1192.535n 0 1192.615n {vddd} 1217.535n {vddd}
++ 1217.615n 0 1259.035n 0 1259.115n {vddd} 1334.535n {vddd} 1334.615n 0 1410.035n 0
++ 1410.115n {vddd}
 + )
 vbit6 bit6_s 0 pwl(
 + 0 0 167.535n 0 167.615n {vddd} 181.035n {vddd} 181.115n 0 256.535n 0
@@ -68,7 +79,9 @@ vbit6 bit6_s 0 pwl(
 + 806.115n 0 881.535n 0 881.615n {vddd} 957.035n {vddd} 957.115n 0 1032.535n 0
 + 1032.615n {vddd} 1042.535n {vddd} 1042.615n 0 1067.535n 0 1067.615n {vddd} 1108.035n {vddd}
 + 1108.115n 0 1117.535n 0 1117.615n {vddd} 1142.535n {vddd} 1142.615n 0 1183.535n 0
-+ 1183.615n {vddd}
++ 1183.615n {vddd} 1192.535n {vddd} 1192.615n 0 1217.535n 0 1217.615n {vddd} 1259.035n {vddd}
++ 1259.115n 0 1334.535n 0 1334.615n {vddd} 1342.535n {vddd} 1342.615n 0 1367.535n 0
++ 1367.615n {vddd} 1410.035n {vddd} 1410.115n 0
 + )
 vbit8 bit8_s 0 pwl(
 + 0 0 42.535n 0 42.615n {vddd} 117.535n {vddd} 117.615n 0 181.035n 0
@@ -81,7 +94,9 @@ vbit8 bit8_s 0 pwl(
 + 806.115n {vddd} 817.535n {vddd} 817.615n 0 842.535n 0 842.615n {vddd} 881.535n {vddd}
 + 881.615n 0 957.035n 0 957.115n {vddd} 1032.535n {vddd} 1032.615n 0 1042.535n 0
 + 1042.615n {vddd} 1067.535n {vddd} 1067.615n 0 1108.035n 0 1108.115n {vddd} 1117.535n {vddd}
-+ 1117.615n 0 1142.535n 0 1142.615n {vddd} 1183.535n {vddd} 1183.615n 0
++ 1117.615n 0 1142.535n 0 1142.615n {vddd} 1183.535n {vddd} 1183.615n 0 1259.035n 0
++ 1259.115n {vddd} 1334.535n {vddd} 1334.615n 0 1342.535n 0 1342.615n {vddd} 1367.535n {vddd}
++ 1367.615n 0 1410.035n 0 1410.115n {vddd}
 + )
 vbit12 bit12_s 0 pwl(
 + 0 0 92.535n 0 92.615n {vddd} 117.535n {vddd} 117.615n 0 167.535n 0
@@ -95,6 +110,9 @@ vbit12 bit12_s 0 pwl(
 + 842.615n 0 881.535n 0 881.615n {vddd} 957.035n {vddd} 957.115n 0 967.535n 0
 + 967.615n {vddd} 992.535n {vddd} 992.615n 0 1032.535n 0 1032.615n {vddd} 1042.535n {vddd}
 + 1042.615n 0 1067.535n 0 1067.615n {vddd} 1108.035n {vddd} 1108.115n 0 1117.535n 0
-+ 1117.615n {vddd} 1142.535n {vddd} 1142.615n 0 1183.535n 0 1183.615n {vddd}
++ 1117.615n {vddd} 1142.535n {vddd} 1142.615n 0 1183.535n 0 1183.615n {vddd} 1192.535n {vddd}
++ 1192.615n 0 1217.535n 0 1217.615n {vddd} 1259.035n {vddd} 1259.115n 0 1334.535n 0
++ 1334.615n {vddd} 1342.535n {vddd} 1342.615n 0 1367.535n 0 1367.615n {vddd} 1410.035n {vddd}
++ 1410.115n 0
 + )
-* the last checked period ends at 1217.6 ns
+* the last checked period ends at 1442.6 ns

@@ -10,7 +10,7 @@ EDGE_NS = 0.08
 ELEMENTS = (0, 6, 8, 12)
 WARM_UP = 4
 HOLD_STEPS = [-11.5 + 0.5 * i for i in range(7)]
-SETUP_STEPS = [13.0 + 0.5 * i for i in range(7)]
+SETUP_STEPS = [13.0 + 0.5 * i for i in range(10)]
 
 
 def lfsr_bits(seed=0x5A5A):

@@ -38,10 +38,11 @@ xsa clko pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13 pa14 na0 na
 xsb clko pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nb10 nb11 nb12 nb13 nb14 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 vdddrv 0 ring_sampler
 
 * estimated loads
-* The array and correction DAC gates hang on the bias lines (4600 source units of about 10 fF
-* and as many cascodes of 1.5 fF). The unused clock outputs see about one kit input each.
-cvbn vbn 0 46p
-cvbnc vbnc 0 7p
+* The array's gates hang on the bias lines (4600 source units of about 10 fF and as many
+* cascodes of 1.5 fF), and so do the correction DAC's (504 sources of 0.42/8 and 126 cascode
+* units). The unused clock outputs see about one kit input each.
+cvbn vbn 0 56p
+cvbnc vbnc 0 7.2p
 cvh vh 0 2p
 cph0 ph0 0 5f
 cph1 ph1 0 5f

@@ -1,5 +1,6 @@
 zinmnc wake-up from power-down
-* Bias, array, loads and clock generator at code 1086. PD falls 0.1 ns before a CLK rising edge.
+* Bias, array, loads and clock generator at code 1086, with everything else that hangs on VBN.
+* PD falls 0.1 ns before a CLK rising edge.
 
 .include ../spice/bias.sp
 .include ../spice/dac_cell.sp
@@ -7,6 +8,9 @@ zinmnc wake-up from power-down
 .include ../spice/dac_array.sp
 .include ../spice/dac_load.sp
 .include ../spice/clk_gen.sp
+.include ../spice/corr_dac.sp
+.include ../spice/vi_conv.sp
+.include ../spice/ring_osc.sp
 
 .param vdd=1.8 vddd=1.8
 
@@ -40,6 +44,15 @@ xarray outp outn c0 c0 c1 c0 c1 c0 c1 c0 c1 c0 c1 c0
 + ph0 ph1 vbn vbnc vh vdddrv 0 dac_array
 xload outp outn vdda 0 dac_load
 
+* ADC and correction DAC off (MNC_EN low)
+* Their gates on VBN stay there in power-down, so they load the line as they do with the ADC
+* running. Running, the correction DAC's cascodes add about 3% to the VBNC load.
+xadcpd hi pds 0 0 vdddrv vdddrv adc_pd sky130_fd_sc_hd__or2_1
+xcorr outp outn c0 c0 c0 c0 c0 c0 ph0 vbn vbnc vh adc_pd vdddrv 0 corr_dac
+xvi outp outn ra rb vbn adc_pd vdda 0 vi_conv
+xra ra pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pa8 pa9 pa10 pa11 pa12 pa13 pa14 na0 na1 na2 na3 na4 na5 na6 na7 na8 na9 na10 na11 na12 na13 na14 0 ring_osc
+xrb rb pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8 pb9 pb10 pb11 pb12 pb13 pb14 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nb10 nb11 nb12 nb13 nb14 0 ring_osc
+
 * loads of the unused clock outputs, about one kit input each
 cph2 ph2 0 5f
 cph3 ph3 0 5f
@@ -47,41 +60,13 @@ cph4 ph4 0 5f
 cclk40 clk40 0 20f
 cclko clko 0 50f
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(vdda)
 
 .control
 set num_threads=1
 option klu
 tran 50p 1.21u 0 200p
-let vd = v(outp) - v(outn)
-linearize vd
-
-* per-period averages on the 50 ps grid, counted from PD release
-let tstart = 10.4n
-let period = 25n
-let step = 50p
-let per = 500
-let nper = floor((1.21u - tstart) / period)
-let first = floor(tstart / step)
-* final value from the last four periods
-let final = mean(vd[first + (nper - 4) * per, first + nper * per - 1])
-let last_bad = -1
-let k = 0
-while k < nper
-  let i1 = first + k * per
-  let avg = mean(vd[i1, i1 + per - 1])
-  if abs(avg - final) > 0.78m
-    let last_bad = k
-  end
-  let k = k + 1
-end
-let settle_us = (last_bad + 1) * period / 1u
-if last_bad >= nper - 5
-  echo "error: output not settled within the run"
-else
-  echo "final_vout_v = $&final"
-  echo "settle_us = $&settle_us"
-end
+wrdata wake.txt v(outp) v(outn) v(vdda)
 quit
 .endc
 

@@ -2,45 +2,17 @@
 """Hold and setup margins of the element bits at latch A, from the launch bench's waveforms."""
 
 import argparse
-import math
 import sys
 
 import numpy as np
+
+from wavefile import MeasureError, read_table
 
 ELEMENTS = (0, 6, 8, 12)
 # Latch sides must differ by this much to count as decided.
 DECIDED_V = 0.2
 # Latch states are read in the middle of PH3, which ends when CLK40 falls.
 SAMPLE_BEFORE_FALL = 2.5e-9
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as stream:
-            lines = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    if len(lines) < 2:
-        raise MeasureError(f"{path} holds no data")
-    names = lines[0]
-    rows = []
-    for number, words in enumerate(lines[1:], 2):
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: expected {len(names)} finite numbers")
-        rows.append(values)
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
 def read_pattern(path):

@@ -7,39 +7,17 @@ import sys
 
 import numpy as np
 
+from wavefile import MeasureError, check_time, read_columns
+
 # The elements total 1150 units, and every sub-DAC returns to zero for one of the five phases.
 UNITS = 1150
 DATA_FRACTION = 0.8
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_waveform(path):
     """Columns time, v(outp), v(outn), v(vdda) from an ngspice wrdata file of three vectors."""
-    rows = []
-    try:
-        with open(path) as stream:
-            for number, line in enumerate(stream, 1):
-                words = line.split()
-                if not words:
-                    continue
-                try:
-                    values = [float(word) for word in words]
-                except ValueError:
-                    raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
-                if len(values) != 6 or not all(math.isfinite(value) for value in values):
-                    raise MeasureError(f"{path}:{number}: expected six finite numbers, got {line.strip()[:60]!r}")
-                rows.append((values[0], values[1], values[3], values[5]))
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    if not rows:
-        raise MeasureError(f"{path} holds no data")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError("time does not increase")
-    return data
+    data = read_columns(path, 6, exact=True)
+    return check_time(data[:, [0, 1, 3, 5]], path)
 
 
 def period_means(time, value, start, period):

@@ -7,32 +7,7 @@ import sys
 
 import numpy as np
 
-
-class MeasureError(Exception):
-    pass
-
-
-def read_columns(path, columns=2):
-    """Rows of numbers from an ngspice wrdata file (time and value) or a one-column code list."""
-    rows = []
-    try:
-        with open(path) as stream:
-            for number, line in enumerate(stream, 1):
-                words = line.split()
-                if not words:
-                    continue
-                try:
-                    values = [float(word) for word in words]
-                except ValueError:
-                    raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
-                if len(values) < columns or not all(math.isfinite(value) for value in values):
-                    raise MeasureError(f"{path}:{number}: expected {columns} finite numbers, got {line.strip()[:60]!r}")
-                rows.append(values[:columns])
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    if not rows:
-        raise MeasureError(f"{path} holds no data")
-    return np.array(rows)
+from wavefile import MeasureError, read_columns
 
 
 def resample(time, value, start, fs, periods, points):

@@ -11,7 +11,7 @@ COSIM := $(BUILD)/rtl/zinmnc_cosim.vvp
 TONE_COSIM := $(BUILD)/rtl/zinmnc_cosim_tone.vvp
 RTL_TB := $(BUILD)/rtl/mnc_engine_tb.vvp
 
-.PHONY: all rtl rtl-check test typ corners wake mismatch crossed signoff clean
+.PHONY: all rtl rtl-check test typ corners wake mismatch crossed rz-error signoff clean
 
 all: rtl
 
@@ -71,14 +71,17 @@ pex: core
 	$(SIGNOFF) extract $(CORE_CONFIG) -D merged= dac_core
 	$(PYTHON) scripts/merge_units.py $(BUILD)/extracted/dac_core.spice $(BUILD)/layout/dac_core_merged.spice
 
-# each block's shortest bench at the crossed corners, by hand and never in CI
+# each block's shortest bench at the crossed corners, and the RZ error bench, by hand and never in CI
 CROSSED := ss_hot ff_cold ss_rlow ff_rhigh
 CROSSED_BENCHES := cell_headroom corr_dnl core_dc launch wake adc_start pd vi_range
 
 crossed: pex
 	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED); do \
-	  $(SIGNOFF) sim corners/crossed.toml $$bench --corner $$corner --samples 0 \
+	  $(SIGNOFF) sim corners/by_hand.toml $$bench --corner $$corner --samples 0 \
 	    --out $(BUILD)/crossed/$$bench-$$corner || exit 1; done; done
+
+rz-error: pex
+	$(SIGNOFF) sim corners/by_hand.toml rz_error --corner tt,ss_cold,ff_hot --out $(BUILD)/rz_error
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)

@@ -4,7 +4,7 @@
 * Each sub-DAC has one precharged latch on VH. Reset holds both sides high (GA1P and GA2N
 * for A), and the data phase pulls the side chosen by C low, so every period has the same
 * edges whatever C is. Latch A evaluates C in PH1. Latch B evaluates in PH2 to PH4 (EVB) from
-* latch A, because C itself changes early in PH2. It reads the inverted sides of A, which
+* latch A, because C changes again as PH4 starts. It reads the inverted sides of A, which
 * are both low while A resets, so its own two sides never short through the input pair.
 
 * complement of the element bit

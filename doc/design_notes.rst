@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and
+Each entry is a failure met while building the design, with its cause and
 the fix. Figures name the run that showed them and come from the schematic.
 
 Logic and cosimulation
@@ -27,6 +27,13 @@ Yosys with slang and coefficient registers
    A register with an asynchronous reset and no other branch was refused. The
    coefficient store now has a write port for the correlators, tied off until
    they exist.
+
+Parameter expressions in the ring files
+   Reading the netlist took 140 to 157 s of every run that holds the rings,
+   because ring_osc.sp and ring_sampler.sp sized every device by subcircuit
+   parameters and brace expressions. With the values written out the netlist
+   reads in about 13 s and the circuit is the same, so the sizes are now
+   written on every device and the size comments say what they are.
 
 ngspice trtol with XSPICE devices
    ngspice drops trtol from 7 to 1 as soon as a circuit holds an XSPICE
@@ -93,6 +100,19 @@ LSB segment short of its weight
    tone_off at tt went to 53.9 dB and 64.7 dBc with the record still at
    350 ns, and the whole run to 54.5 dB and 64.6 dBc with the looser
    simulator tolerances (single-corner runs, schematic).
+
+LSB segment against the 64s
+   Before the core was drawn we settled how the LSB segment matches the 64s.
+   Its 126 units are the 64s' own 0.42/4 source, so the segment's gain
+   against them is exact at every corner and off only by mismatch. With the
+   measured unit sigma of 3.06% (core_dc, 30 samples at tt, extracted core)
+   that is 3.06% / sqrt(126), or 0.27%, and the top block's sawtooth is then
+   near (64 x 0.0027)^2 / 12, about 0.0025 D_avg^2, most of it in band. A
+   segment of larger units would halve this, but only with a device of
+   another geometry or a stack, whose current differs from the 64s' by a few
+   percent and moves with the corner (the stacks gave 7.4% less). We kept
+   the 64s' unit, and the residual budget is restated with the loop model,
+   where this term is carried in full.
 
 Record starting inside the start-up
    With the record at 250 ns, and then at 350 ns, the first twelve samples of
@@ -163,6 +183,44 @@ Sampler clock with the ADC off
    With the ADC powered down both sides of every sense amplifier sit equal, so
    a running sampler clock resolved noise in every period and cost power and
    simulation time. The sampler clock is now gated with the ADC's power-down.
+
+Core layout
+-----------
+
+Substrate taps too far apart
+   With taps only in the ring around the core, Magic's full rules found
+   9,984 places where n-diffusion lay more than 15 um from a p-tap, while the
+   KLayout deck was clean. Every second gap between unit periods is now
+   0.68 um wider and holds a p-tap column tied to each row's VSS track. The
+   columns sit after odd periods, so the array stays point-symmetric, and
+   they cost about 11 um of width.
+
+Dummies kept by LVS
+   LVS drops only devices whose drain, gate and source share one net. The
+   dummies' gates are on the VBN and VBNC stripes, so the schematic carries
+   them as two devices of 432 units, which also gives VBN its real gate load.
+
+Top cell named after its path
+   Saving the layout as build/layout/dac_core named the GDS top cell after
+   the whole path. The script now changes into build/layout before it saves.
+
+Dense coupling capacitance
+   Magic gives 14,982 coupling capacitors among about 330 core nets, which
+   would make that part of the circuit matrix nearly dense. The merge moves
+   couplings under 1 fF between two signal nets (13,510 of them, 1.17 pF in
+   all) to VSS at both ends and sums capacitors in parallel. This leaves
+   1,301 capacitors and keeps all of Magic's capacitance.
+
+Extraction needing its own output
+   signoff extract refuses to run while the configured extracted netlist is
+   missing. The configuration takes the merged netlist's path from a
+   variable, and make pex sets it empty to get Magic's own netlist first.
+
+Probes of the drawn core
+   cell_headroom read the midpoint and device parameters of element 27 in the
+   core. The drawn core names only the weight-1 midpoints and renumbers its
+   devices, so the bench now reads element 0, and the core devices' own
+   vdsat comes from a run with the schematic core.
 
 ADC
 ---

@@ -156,3 +156,69 @@ simulated yet, because each needs the correlators or the model.
      - A short transistor run with the logic: hold D, step x_c, and require
        the sign, gain and delay of r to match the h_c used for P and Q.
      - Not yet (pending).
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole circuit was read as at a design review, with short
+runs where a number was needed. Its seven findings and the run or test that
+covers each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - At ff_hot ring A runs at 23 MHz at the low end of the output range,
+       and the whole run's ADC SNDR is 2.0 dB. vi_range swept a fixed window
+       that missed each corner's real output range.
+     - V/I centred over each corner's output range, both rings kept within
+       40 to 160 MHz.
+     - vi_range, which sweeps the corner's own output range and prints the
+       lowest and highest ring frequency, and whole's adc_sndr_db.
+   * - V2
+     - high
+     - wake could not fail for a dead or stuck output, because its final
+       level was the mean of its own last periods.
+     - The final level is compared with the level that the code gives.
+     - wake, with a test of its measure on a stuck output.
+   * - V3
+     - medium
+     - wake and adc_start left about 22% of VBN's gate load out, so the
+       VBN time constant was 20 to 27% short.
+     - VBN loaded with the correction DAC's sources and the V/I mirror.
+     - wake and adc_start.
+   * - V4
+     - high
+     - One whole run cost about 60 CPU-min and CI took 90 of its 120 minutes.
+     - Sizes written out in the ring files, a clock buffer's edges on the
+       bench clock, the record started earlier once the bias settles faster.
+     - Each bench's CPU time in the README, from the CI run.
+   * - V5
+     - high
+     - The element bits changed 0.35 ns after PH1 fell, while latch A's tail
+       was still on, so falling bits overwrote latch A at ss_cold (32.8 dB).
+     - The logic launches the bits on the falling edge of CLK40, at the start
+       of PH4, 10 ns clear of PH1 on both sides.
+     - launch bench at every corner (rows launch_hold, launch_setup and
+       launch_nominal), and whole at every corner.
+   * - V6
+     - low
+     - Two different power-down currents were quoted for one corner.
+     - One figure from one named run.
+     - pd, quoted once in the README.
+   * - V7
+     - medium
+     - With the 64s' unit in the LSB segment, the segment's random gain
+       against the 64s (about 0.27%) leaves a sawtooth near 0.002 D_avg^2
+       in band that no correlator sees.
+     - Kept, because the segment's units must stay of the 64s' geometry for
+       an exact ratio at every corner (design notes). The residual budget is
+       restated with the model.
+     - Not yet. The mnc bench comes with the model (pending).

@@ -40,13 +40,13 @@ test: $(RTL_TB) rtl
 	$(PYTHON) tests/run_tests.py
 
 # benches through signoff
-typ: rtl
+typ: rtl pex
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt --out $(BUILD)/typ
 
-corners: rtl
+corners: rtl pex
 	$(SIGNOFF) sim $(CONFIG) whole --out $(BUILD)/corners
 
-wake:
+wake: pex
 	$(SIGNOFF) sim $(CONFIG) wake --out $(BUILD)/wake
 
 mismatch:
@@ -83,7 +83,7 @@ crossed: pex
 rz-error: pex
 	$(SIGNOFF) sim corners/by_hand.toml rz_error --corner tt,ss_cold,ff_hot --out $(BUILD)/rz_error
 
-signoff: rtl
+signoff: rtl pex
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

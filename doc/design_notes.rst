@@ -123,18 +123,41 @@ Record starting inside the start-up
    0.2 to 0.4 LSB rms where the output is flat. The record now starts at
    750 ns, which costs 11% more run time.
 
-Wrong output levels at ss_cold with DEM on (open)
-   The whole run at ss_cold gives 32.8 dB against 56.6 dB at tt (CI run,
-   schematic). Where the output is flat it misses the code by 10 LSB rms, with
-   single samples up to 53 LSB off, while at tt the same fit leaves 0.18 LSB
-   and tone_off at ss_cold, with DEM off, leaves 0.16 LSB. Some element thus
-   takes a wrong value at ss_cold when DEM moves the bits every period. A
-   1.25 us probe run of the whole deck at ss_cold with the element bits and
-   latch A's outputs saved showed a flat level about 55 LSB low (near one 64)
-   for some codes. There every bit reaches the drivers 19.4 ns before PH1
-   rises and 0.35 ns after it falls, and latch A of all 28 elements decides
-   as its bit says in all 38 periods. The fault thus lies after latch A, in
-   latch B, the gate drive or the cell, and is not found yet.
+Element bits overwriting latch A at ss_cold
+   The whole run at ss_cold gave 32.8 dB against 56.6 dB at tt (CI run of the
+   first cut, schematic), with flat levels up to 53 LSB off. The element bits
+   left the logic on the rising edge of CLK40, which comes as PH1 falls, and
+   reached the drivers 0.35 ns later, while latch A's evaluation tail was
+   still half on at ss_cold. A falling bit then pulled latch A over to the
+   next period's value, and latch B copied it. The logic now launches the
+   bits on the falling edge of CLK40, at the start of PH4, so they change
+   10 ns after PH1 closes and 10 ns before it opens again, and latch A still
+   evaluates the same period. The launch bench sweeps the launch and finds
+   latch A overwritten only by changes up to 10.1 ns before CLK40 falls and
+   missed only by changes from 14.9 ns after it, at tt, 10.05 and 14.85 ns at
+   ss_cold, 10.04 and 14.96 ns at ff_hot (single-corner runs, schematic core
+   at tt and ss_cold, extracted core at ff_hot). The whole run at ss_cold then
+   kept every flat level within 6 LSB (1.2 LSB rms) but gave only 35.5 dB,
+   which the next entry follows up.
+
+Errors in the transitions at ss_cold (open)
+   With the latches right, the whole run at ss_cold (35.5 dB, single-corner
+   run, schematic core) still departs from the code in the segments where
+   latch A and then latch B move their switches from reset into data (PH1 and
+   PH2). The rz_error bench, which drives the array with the DEM-off bits of
+   the tone, puts 2.9 and 2.2 LSB rms of non-linear error in PH1 and PH2 at
+   ss_cold against under 1 LSB at tt. One cause is that every weight has the
+   same driver, so a 64's gate carries 64 unit switches and crosses mid-swing
+   0.80 ns into PH1 against 0.33 ns for a 1 at ss_cold. Both gates of the
+   64's pair are low together for about 0.3 ns, and the LSB segment moves
+   ahead of the 64s. Drivers scaled with the weight lined the edges up within
+   0.03 ns, but cut the ss_cold period error only from 0.78 to 0.64 LSB and
+   raised the ff_hot one from 0.24 to 0.47 LSB, because they took a third more
+   charge from VH, which then sagged 50 mV at ff_hot. They were not kept, and
+   the rest of the error is not found. The bench has no XSPICE device, so it
+   runs at ngspice's usual truncation tolerance, while the tone runs use
+   ``xtrtol=20``. Part of the tone runs' corner losses may thus be the
+   simulator's, which is not checked yet.
 
 Latch B reading latch A's latch nodes
    Latch B first evaluated from latch A's latch nodes, which are both high
@@ -237,13 +260,81 @@ Rings starting with three edges
    schematic). The feed-forward widens the tt tuning range from 48.3 to
    134.5 MHz to 44.5 to 148.9 MHz.
 
-Ring current overshoot after fast charge (open)
-   At ff_hot adc_start still prints no figure. The VBN helper is fed from
-   VDDA through a resistor, so at 1.98 V, low resistance and 105 C its current
-   overshoots, and the ring current is 45% over its final value when the
-   window closes (9% at tt). VBN then decays for about 700 ns (bias with ring
-   loads, ff_hot, schematic). The helper current is to be a fixed multiple of
-   IREF, sized so that ss_cold does not lose its wake margin.
+Fast charge fed from resistors
+   The VBN and VBNC helpers were fed from VDDA through poly resistors, so at
+   ff_hot the ring current was 45% over its final value when the window
+   closed and VBN then decayed for about 700 ns, and adc_start printed no
+   figure. During FC, IREF now drives a small fast diode, and a PMOS mirror
+   sources eight times IREF into a 1400-unit helper diode beside the
+   reference and IREF into a helper replica on VBNC, so every helper current
+   follows IREF whatever the supply, resistor corner and temperature. In the
+   bias operating points VBN ends the window within 0.5% of its final current
+   at tt, 4% low at ss_cold and 4% high at ff_hot. The mirror is lvt at
+   l = 2 um, because a regular PMOS needed 1.3 V of Vsg and a shorter lvt
+   device let VDDA move the ratio by 8% at ff_hot.
+
+Kick when FC falls
+   The helpers let go before the mirror stopped, so the mirror's last
+   nanosecond of current went into VBN alone, which jumped 8 mV at ff_hot and
+   decayed for 300 ns. The mirror gate now has a strong pull-up, and the
+   helpers drop out on FC delayed by two slow inverters.
+
+Pass switches off at ss_cold
+   The IREF pin sits near 0.8 to 0.95 V, where an NMOS pass device with its
+   gate at 1.62 V is off at ss_cold. In the first version with two switches
+   the diode got 18.6 uA. Every switch in the pin's path is now an lvt
+   transmission gate. The PD switch has a 1 um channel, because at minimum
+   length it leaked 1.4 uA from the pin in PD at ff_hot (0.02 uA now).
+
+Slow VBNC replica
+   A 48-unit replica over 25.6 kohm against the 7 pF of the cascode gates
+   settled in about 250 ns, and VBN followed it through the reference
+   diode's cascode, which held the wake output 2 to 3 LSB off until 600 ns at
+   tt. The replica now runs at 192 units, which cost about 1 dB of the tt
+   noise estimate.
+
+Wake bench blind to a dead output
+   The wake bench took its final level as the mean of its own last periods,
+   so an output held flat printed settle_us = 0. The final level is now also
+   checked against the code, as the loads' difference over the sum of their
+   drops, in which the unit current and the load resistance cancel. A dead,
+   stuck or swapped output misses by 64 codes or more and fails. The bench now
+   also instances the correction DAC, the V/I and the rings, so that VBN
+   carries its whole gate load.
+
+Ring frequency per current over corners
+   A ring with its sampler gives about 1.7 times more frequency per current
+   at the cold corners than at ff_hot (49 MHz at 40 uA at ff_hot against 80 at
+   ss_cold). The first V/I swung each ring from about 21 to 97 uA, so the slow
+   ring fell near 23 to 28 MHz at ff_hot, and the whole run's ADC gave 2.0 dB
+   there. The V/I now holds each ring between about 37 and 80 uA at every
+   corner (tails of 40 uA, folding sources of 100 uA, a longer degeneration
+   resistor), which gives 49.3 to 145.7 MHz over the seven corners of the
+   vi_range runs. Halving the coupling inverters raised the frequency per
+   current by a quarter to a third but hardly narrowed the spread between
+   corners, so the ring is unchanged.
+
+Folding sources against the input pair
+   With a bare PMOS diode setting the cascode gate, the folding sources' Vsd
+   moved about 0.3 V between ss_cold and ff_hot, and the least margin fell
+   below zero at one end or the other. A resistor under VDDA now stands in for
+   the folding source and an lvt diode at the cascode's density for the
+   cascode, so the folding Vsd is one resistor drop (about 0.35 V) at every
+   corner.
+
+Slow V/I reference after PD
+   The longer folding mirrors put about 3 pF on the PMOS reference line, which
+   slewed from 150 to 250 ns after release at 10 uA and moved adc_start at tt
+   from 0.213 to 0.287 us. A 30 uA reference brings it to 0.237 us.
+
+vi_range window
+   The first bench held the V/I at 1.52 V plus or minus 0.25 V at every corner,
+   above VDDA at ss_cold and below the lowest output at ff_hot. It now drives
+   the V/I through the real loads from a replica of the array current on the
+   corner's own VBN, so the range follows supply, resistor corner and
+   temperature. The rings start with one edge set by an initial condition,
+   and a script that refuses stalled or unsettled rings gives the
+   frequencies.
 
 Folding sources in triode
    The first cascode-gate diode (w=1 l=0.5) held the folding nodes at 1.67 V,

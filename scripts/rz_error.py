@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+from wavefile import MeasureError, read_table
+
 PERIOD = 25e-9
 PHASES = 5
 POINTS = 500
@@ -17,41 +19,15 @@ FLAT_WINDOWS = ((18e-9, 20e-9), (23e-9, 25e-9))
 TONE_RMS_LSB = 455.9 / math.sqrt(2.0)
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_waveform(path):
     """Columns of an ngspice wrdata file with vector names, keyed by name."""
-    try:
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    names = lines[0].split()
-    for needed in ("time", "v(outp)", "v(outn)", "v(ph0)"):
-        if needed not in names:
+    table = read_table(path)
+    for needed in ("v(outp)", "v(outn)", "v(ph0)"):
+        if needed not in table:
             raise MeasureError(f"{path}: no column {needed}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: expected {len(names)} finite numbers")
-        rows.append(values)
-    if len(rows) < 100:
-        raise MeasureError(f"{path} holds only {len(rows)} rows")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    if len(table["time"]) < 100:
+        raise MeasureError(f"{path} holds only {len(table['time'])} rows")
+    return table
 
 
 def read_pattern(path):

@@ -105,9 +105,10 @@ LSB segment against the 64s
    Before the core was drawn we settled how the LSB segment matches the 64s.
    Its 126 units are the 64s' own 0.42/4 source, so the segment's gain
    against them is exact at every corner and off only by mismatch. With the
-   measured unit sigma of 3.06% (core_dc, 30 samples at tt, extracted core)
-   that is 3.06% / sqrt(126), or 0.27%, and the top block's sawtooth is then
-   near (64 x 0.0027)^2 / 12, about 0.0025 D_avg^2, most of it in band. A
+   measured unit sigma of 2.26% (core_dc, 30 samples at tt, extracted core,
+   CI run) that is 2.26% / sqrt(126), or 0.20%, and the top block's sawtooth
+   is then near (64 x 0.0020)^2 / 12, about 0.0014 D_avg^2, most of it in
+   band. A
    segment of larger units would halve this, but only with a device of
    another geometry or a stack, whose current differs from the 64s' by a few
    percent and moves with the corner (the stacks gave 7.4% less). We kept

@@ -39,15 +39,17 @@ First review
      - The whole-circuit transient does not fit CI.
      - Every bench's CPU time is measured and printed. corr_dnl uses one
        operating point per code.
-     - Each bench's CPU time at tt is in the README. The whole run is far
-       over its 25 CPU-min, which stays open in ``signoff/pending``. A whole
-       deck that ngspice ran twice (``.meas`` in batch mode) and looser
-       tolerances are in the design notes.
+     - Each bench's CPU time is in the README, from the CI run. The whole
+       run is still far over its budget, which stays open in
+       ``signoff/pending``. A whole deck that ngspice ran twice (``.meas`` in
+       batch mode) and looser tolerances are in the design notes.
    * - R4
      - high
      - A drawn core of unit devices extracts as about 9,800 MOSFETs.
      - Parallel units merged with m and mult in the simulated netlist.
-     - Not yet. The core is not drawn.
+     - make pex prints the device count (10,064 extracted, 434 merged). The
+       core's own configuration checks over 30 samples that a source of 1, 4
+       and 64 units has 4.77%, 2.59% and 0.66% of sigma per unit.
    * - R5
      - high
      - The DEM error was overstated, so mnc_drop binds, and x_c near zero sits
@@ -77,17 +79,15 @@ First review
      - A V/I pair with PMOS diode loads leaves saturation over most of the
        input range.
      - Folded V/I with PMOS cascodes into the rings.
-     - vi_range bench, run at every corner by hand (README). Every input
-       device holds at tt and ss_cold. At ff_hot the DC sweep does not
-       converge yet, which is open.
+     - vi_range, which sweeps each corner's own output range, with the rows
+       vi_saturation, ring_fmin and ring_fmax at every corner.
    * - R9
      - medium
      - PD release races the 200 MHz divider and can leave the phase ring
        stopped or doubled.
      - Release synchronised by two flops, self-restoring one-hot ring.
-     - wake and adc_start release PD 0.1 ns before a CLK edge. wake is met
-       at every corner. adc_start is met at tt and ss_cold, and open at ff_hot
-       (design notes).
+     - wake and adc_start release PD 0.1 ns before a CLK edge, and both are
+       run at every corner in CI.
    * - R10
      - low
      - A switch gate at VDDDRV pushes the switch out of saturation at the
@@ -100,14 +100,17 @@ First review
      - low
      - IREF keeps flowing in PD, 25 times the stretch limit.
      - A series switch opens the IREF pin in PD.
-     - pd bench, with IREF fed from VDDA through a resistor. It reads
-       4.22 uA at ff_hot against the 2 uA stretch row, which gates nothing.
+     - pd bench, with IREF fed from VDDA through a resistor. The IREF switch
+       now leaks 0.02 uA. What is left at ff_hot flows in the drivers and
+       the ring samplers (README), against the 2 uA stretch row, which gates
+       nothing.
    * - R12
      - low
      - The thermal noise line left out the bias diode.
      - Budget restated at -76 dBFS.
      - noise bench, an estimate from ``.noise`` at every corner (README).
-       It misses the budget, most at ss_cold, and is open.
+       It misses the budget by 4 to 5 dB, which costs under 0.2 dB of SNDR,
+       and stays open.
    * - R13
      - low
      - The loop sign is fixed nowhere, and a reversed ring subtraction or

@@ -27,79 +27,162 @@ JSSC 2019, Sections II and III).
 
 ## Results
 
-Nothing is drawn yet, so every transistor figure below comes from the schematic, with
-junction areas and estimated wire loads. The specification's rows are judged by
-`signoff run` in CI, which runs each bench at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C)
-and ff_hot (1.98 V, 105 C). The first table comes from a CI run of `.ci/run` on a clean
-clone of this revision (later changes touch only `signoff/pending` and the documents).
-A dash marks a corner where the bench printed no figure.
+The current-source core (dac_core) is drawn, checked and extracted, and every bench that
+holds it simulates its extraction with parallel units merged. Every other block is still
+the schematic, with junction areas and estimated wire loads. The specification's rows are
+judged by `signoff run` in CI at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
+capacitors high) and ff_hot (1.98 V, 105 C, resistors and capacitors low). The tables
+below come from one run of `.ci/run` on a clean clone of this revision, named "CI run",
+unless a row says otherwise. A dash marks a corner where the bench printed no figure.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 56.6 dB | 32.8 dB | 52.8 dB | whole |
-| SFDR, whole circuit | (printed) | 66.6 dBc | 44.1 dBc | 61.8 dBc | whole |
-| ADC SNDR from the decimated codes | (printed) | 37.9 dB | 32.3 dB | 2.0 dB | whole |
-| power: analog and driver supplies | at most 12 mW at tt | 4.24 mW | 3.33 mW | 5.11 mW | whole |
-| sfdr: DEM and MNC off, ADC off | at least 50 dBc, extracted core | 67.1 dBc | 63.6 dBc | 63.5 dBc | tone_off |
-| SNDR, DEM and MNC off, ADC off | (printed) | 58.6 dB | 53.1 dB | 52.6 dB | tone_off |
-| wake: PD release to 1 LSB | at most 1.0 us | 0.600 us | 0.800 us | 0.750 us | wake |
-| adc_start: both rings within 5% | at most 1.0 us | 0.213 us | 0.302 us | - | adc_start |
-| pd_current (stretch), ff_hot | at most 2 uA | | | 4.84 uA | pd |
-| corr_dnl: worst of 30 mismatch samples | at most 0.5 LSB | 0.283 LSB | 0.313 LSB | 0.259 LSB | corr_dnl |
-| rtl_bench, rtl_reset | 0 failures, 0 unknown outputs | 0, 0 | | | rtl |
+| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 54.1 dB | 36.1 dB | not finished (1) | whole |
+| SFDR, whole circuit | (printed) | 64.4 dBc | 46.1 dBc | not finished (1) | whole |
+| ADC SNDR from the decimated codes | (printed) | 32.5 dB | 33.8 dB | not finished (1) | whole |
+| power: analog and driver supplies | at most 12 mW at tt | 4.33 mW | 3.64 mW | not finished (1) | whole |
+| sfdr: DEM and MNC off, ADC off | at least 50 dBc, extracted core | 68.2 dBc | 45.9 dBc | 67.8 dBc | tone_off |
+| SNDR, DEM and MNC off, ADC off | (printed) | 60.6 dB | 35.4 dB | 57.5 dB | tone_off |
+| wake: PD release to 1 LSB | at most 1.0 us | 0.675 us (2) | 0.625 us (3) | 0.625 us (3) | wake |
+| adc_start: both rings within 5% | at most 1.0 us | 0.199 us (3) | 0.366 us (3) | 0.198 us (2) | adc_start |
+| pd_current (stretch), ff_hot | at most 2 uA | | | 3.75 uA (3) | pd |
+| corr_dnl: worst of 30 mismatch samples | at most 0.5 LSB | 0.179 LSB (2) | 0.194 LSB (2) | 0.163 LSB (2) | corr_dnl |
+| rtl_bench, rtl_reset | 0 failures, 0 unknown outputs | 0, 0 (4) | | | rtl |
 
-main_typ is met with 0.6 dB to spare. The tone_off figures move by about 1 dB with the
-simulator's truncation tolerance (design notes), so that margin is within the
-simulation's own accuracy. The sfdr figures are those of the schematic core, so the
-row's extracted-core condition is still open. At ss_cold the whole run loses some 20 dB
-against tone_off, and the cause is not found yet.
+(1) The CI run was written up while whole at ff_hot was still running. (2) Single-corner
+run of the CI run's revision, extracted core. (3) Single-corner run during the work, with
+the final bias and the schematic core. (4) `make rtl-check`.
 
-The benches with no row of their own were run once at each corner with
-`signoff sim` and are recorded here. cell_headroom and noise were run on this revision.
-vi_range was run at tt after the ring feed-forward was added, and at ss_cold and ff_hot
-only before it.
+main_corners is not met. The element bits no longer overwrite latch A at ss_cold, but the
+transitions into the data phase still carry a code-dependent error there (design notes,
+"Errors in the transitions at ss_cold"). The whole run at tt lost 2.5 dB against the first cut (56.6 dB) while tone_off at tt gained
+2 dB, and at ss_cold both the whole run and tone_off fall near 36 dB. In both the error
+sits in the few ns after PH1 rises and does not average out over a period. The rz_error
+bench, which has no XSPICE device and so runs at ngspice's usual truncation tolerance, shows
+far less there, so the tone runs' looser tolerance with the clock source's slower edges is
+the first suspect. main_typ, main_corners and sfdr are listed in `signoff/pending`.
+
+The project adds rows of its own. The launch rows come from a bench that sweeps the
+element bits' launch around latch A's evaluation window (PH1), and the ring rows from
+vi_range, which sweeps the V/I over the corner's own output range.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| launch_hold: from CLK40's fall back to the nearest launch that overwrites latch A | at least 3 ns | 10.29 ns | 10.05 ns (1) | 10.04 ns (1) |
+| launch_setup: from CLK40's fall to the nearest launch that latch A misses | at least 3 ns | 14.71 ns | 14.85 ns (1) | 14.96 ns (1) |
+| launch_nominal: wrong element states away from the swept launches | 0 | 0 | 0 (1) | 0 (1) |
+| ring_fmin: slowest ring over the output range | at least 40 MHz | 72.4 MHz | 75.7 MHz | 49.3 MHz |
+| ring_fmax: fastest ring over the output range | at most 160 MHz | 128.2 MHz | 135.9 MHz | 98.0 MHz |
+| vi_saturation: least V/I saturation margin over the output range | at least 0.05 V | 0.187 V | 0.126 V | 0.185 V |
+
+These figures come from single-corner runs of the CI run's revision (`signoff sim` on the
+same clone). The runs marked (1) used an earlier sweep of the same bench (0.5 ns steps
+from -12.5 to -8.5 ns and 11 to 16 ns), the ss_cold one with the schematic core. The
+launch margins are counted at the drivers' inputs from CLK40's falling edge at the clock
+generator, where the logic launches the bits, so the logic's own clock-to-output delay
+adds to the hold margin and takes from the setup margin. Latch A is transparent for all
+of PH1, so the window closes as PH1 falls, about 10.2 ns before CLK40 falls.
+
+A run of the launch bench at ss_cold with a seven times tighter truncation tolerance and a
+halved relative tolerance was started but had not finished when this was written.
+
+### The drawn core
+
+![dac_core](doc/dac_core.png)
+
+The core holds the 4600 unit sources (0.42/4) and 4600 cascodes (0.42/0.5) of the 28
+elements in a 74-row array of unit pairs, 377.7 um by 191.5 um (72,333 um2). Each half of
+a sub-DAC is a cluster point-mirrored about the centre, so every element's centroid is at
+the centre, the sixteen 64s are interleaved, and the LSB segment sits in the centre rows.
+A ring of dummies surrounds the array, VBN and VBNC are strapped top and bottom, and each
+of the 112 drains runs on metal2 to a labelled pin at the top edge. `make core` draws it
+with layout/dac_core.tcl, and `make pex` checks it, extracts it and merges its parallel
+units, which takes Magic's 10,064 devices to 434 (m and mult equal to the count, so the
+kit's mismatch still scales). The picture is written by scripts/layout_png.py.
+
+Its own configuration, signoff/dac_core.toml, ends SIGNOFF PASS in the CI run: KLayout and
+Magic DRC clean, LVS matched, and these rows on the extracted core.
+
+| Row | Limit | Figure |
+|---|---|---|
+| weight_error: largest element error against its weight, no mismatch, worst corner | at most 0.1% | 7.1e-9 % |
+| source_sigma_1: one-unit source, sigma/mean over 30 samples | 3 to 8% | 4.77% |
+| source_sigma_4: four-unit source, per unit | 1.5 to 4% | 2.59% |
+| source_sigma_64: 64-unit source, per unit | 0.35 to 1% | 0.66% |
+| unit_sigma: one unit of weight (four sources) | 1.5 to 4% | 2.26% |
+
+The three source rows scale as 1/sqrt(K) within the spread of 30 samples (4.77%, 2.39%
+and 0.60% expected from the one-unit figure). The core's layout fault, one cluster of
+a 16 named as its neighbour's, is caught by LVS.
+
+### Benches with no row
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cell_headroom | lowest output (V) | 1.266 | 1.051 | 1.471 |
-| cell_headroom | switch, cascode, source Vds (V) | 0.439, 0.531, 0.296 | 0.494, 0.237, 0.319 | 0.662, 0.435, 0.374 |
-| cell_headroom | least margin over vdsat (V) | 0.149 | 0.181 | 0.205 |
-| vi_range | least input-device margin over vdsat, 1.0 to 1.98 V (V) | 0.144 | 0.124 | DC sweep did not converge |
-| vi_range | ring frequency over the input range (MHz) | measure failed | measure failed | not reached |
-| noise | .noise estimate of bias, cell and loads (dBFS) | -72.3 | -64.7 | -72.7 |
+| cell_headroom | lowest output (V) | 1.261 | 0.991 | 1.497 |
+| cell_headroom | switch, cascode, source Vds of a weight-1 element (V) | 0.439, 0.525, 0.297 | 0.461, 0.213, 0.317 | 0.442, 0.773, 0.283 |
+| cell_headroom | switch margin over vdsat (V) | 0.385 | 0.418 | 0.376 |
+| noise | .noise estimate of bias, cell and loads (dBFS) | -71.4 | -71.1 | -72.1 |
+| vi_range | V/I input range (V) | 1.269 to 1.768 | 1.033 to 1.584 | 1.505 to 1.951 |
 
-At tt the vi_range measure now fails because ring A makes fewer than six rising
-crossings between 60 and 180 ns at the lowest input. A copy of the deck that runs to
-300 ns and counts from 100 ns gives 44.5 to 148.9 MHz.
+These are single-corner runs of the CI run's revision with the extracted core. The core
+devices' own vdsat needs the schematic core (`signoff sim ... --schematic`), because the
+extracted devices are renumbered.
 
-The noise of this clocked circuit is an estimate from `.noise` at one static code,
-because ngspice's devices are silent in a transient.
+The noise of this clocked circuit is an estimate from `.noise` at one static code, because
+ngspice's devices are silent in a transient. It misses the -76 dBFS budget at every
+corner, set by the reference diode's kT/C on the VBN line. Against a -1 dBFS tone it
+costs 0.16 dB at tt, 0.17 dB at ss_cold and 0.14 dB at ff_hot of a 56 dB SNDR
+(single-corner runs, schematic core).
+
+### Crossed corners
+
+Each block's shortest bench was run once by hand (`make crossed`, configuration
+corners/by_hand.toml) at corners that pair the process the other way round from the
+locked ones: ss at 1.62 V and 105 C (ss_hot), ff at 1.62 V and -40 C (ff_cold), and ss
+and ff at 1.8 V and 27 C with resistors and capacitors at the opposite extreme (ss_rlow,
+ff_rhigh). The core in these runs is the extracted one except in vi_range and rz_error.
+
+| Bench | Figure | ss_hot | ff_cold | ss_rlow | ff_rhigh |
+|---|---|---|---|---|---|
+| cell_headroom (2) | lowest output (V) | 1.008 | 1.039 | 1.276 | 1.186 |
+| cell_headroom (2) | cascode Vds, switch margin (V) | 0.236, 0.355 | 0.241, 0.412 | 0.374, 0.562 | 0.379, 0.416 |
+| corr_dnl (2) | LSB without mismatch (uA) | 0.446 | 0.516 | 0.467 | 0.489 |
+| core_dc (2) | element 0, four sources (uA) | 0.976 | 0.976 | 0.976 | 0.976 |
+| launch | hold, setup (ns) | 9.99, 14.84 | 10.18, 15.40 | 10.42, 15.06 | not finished |
+| wake | PD release to 1 LSB (us) | no figure | not finished | not run | not run |
+| adc_start | both rings within 5% (us) | 0.206 | 0.255 | 0.245 | 0.192 |
+| pd | supply current in PD (uA) | 0.23 | 0.48 | 0.55 | 0.74 |
+| vi_range (3) | ring frequency range (MHz) | 64.0 to 110.3 | 80.5 to 145.7 | 71.2 to 123.4 | 71.9 to 130.1 |
+| vi_range (3) | least saturation margin (V) | 0.158 | 0.174 | 0.129 | 0.199 |
+| rz_error (4) | period error left after a linear fit (LSB rms) | 0.48 | 0.53 | 0.45 | not run |
+
+Runs marked (2) used the bias before its fast charge was reworked, (3) a V/I bias of an
+intermediate revision, and (4) the schematic core. Every block kept working at the
+crossed corners except wake at ss_hot, which prints no figure: the output ends the
+fast-charge window about 45 LSB low, is within 1 LSB by about 0.83 us, but keeps
+single-period steps of 1.3 to 1.4 LSB until the end of its 1.21 us run. That case is
+listed in `signoff/pending` (crossed_wake). The launch run at ff_rhigh lost its pattern
+file to an edit during the run, and the wake runs at ss_rlow and ff_rhigh were stopped
+to free the machine for CI.
 
 ## CPU time
 
-Each figure is the wall time of a one-thread ngspice run in the CI run above, with eight
-runs sharing eight cores, so it is close to the run's CPU time but includes the slowdown
-that eight runs cause each other. A whole or tone_off run covers 750 ns of start-up and
-128 periods.
+The transient CPU time of each long run in the CI run, with eight runs sharing the eight
+cores (the core extracted, the record 750 ns of start-up and 128 periods):
 
-| Bench at tt | Minutes |
-|---|---|
-| whole | 88.8 |
-| tone_off | 72.2 |
-| wake | 13.5 |
-| adc_start | 11.5 |
-| pd (ff_hot) | 7.0 |
-| corr_dnl, one sample | 0.1 |
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| whole | 95.2 min | 94.3 min | not finished |
+| tone_off | 69.0 min | 74.5 min | 74.5 min |
 
-The whole CI run took 94 minutes. The whole-circuit run misses the plan's 25 CPU-min
-by far. In a 400 ns tone_off run at tt with the earlier `xtrtol=7`, about 250 time
-points fell in every 25 ns period, in bursts after each edge of the 200 MHz clock,
-whether the data moved or not, and each point took some five Newton iterations over
-about 3,000 devices, so trimming one block cannot recover a factor of
-three. What would is splitting the record in two: the ADC half runs on its own and
-writes the correction codes, and the DAC half replays them, which holds while the
-coefficients are fixed. That split is not built, so `whole_cpu_time` stays in
-`signoff/pending`.
+Both stay far over their budgets of 40 and 35 CPU-min. Writing the ring and sampler sizes
+out saved the two minutes of netlist parsing of every run, and the clock source's 150 ps
+edges cut the time points by about a sixth, but a whole run at ss_cold still takes
+23,278 time points at 8.7 Newton iterations each. Looser vntol and abstol saved nothing
+in a 500 ns tone_off run. The short benches take about 15 to 25 CPU-min each (launch,
+wake, rz_error) or less. CI itself took over the planned 75 minutes, and `.ci/run` now
+prints every run's transient CPU time at its end.
 
 The whole list of what is not yet met or not yet built is `signoff/pending`, which CI
 prints.
@@ -107,7 +190,8 @@ prints.
 ## Set-up
 
 The project needs the machine's EDA tools on PATH (ngspice 45 with d_cosim and Icarus,
-Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`) and the sign-off command `signoff`.
+Icarus Verilog, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`) and the
+sign-off command `signoff`.
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/zinmnc.toml` is signed off;
 `SIGNOFF OPEN` means that what failed is on the pending list.
 
@@ -116,9 +200,13 @@ make typ     # the whole DAC at tt, coherent 128-sample tone at 17/128 fs, print
 make test    # builds the logic and runs the script tests
 ```
 
-Other targets: `make corners` (the whole run at every corner), `make wake` (settling after
-PD release), `make mismatch` (the correction DAC's DNL over 30 mismatch samples),
-`make rtl-check` (the logic's self-checking bench and reset test) and `make signoff`.
+`make typ` draws and extracts the core first, because every bench that holds it simulates
+its extraction. Other targets: `make core` and `make pex` (draw the core, then check,
+extract and merge it, printing the device count), `make corners` (the whole run at every
+corner), `make wake` (settling after PD release), `make mismatch` (the correction DAC's DNL
+over 30 mismatch samples), `make crossed` and `make rz-error` (the hand-run benches of
+corners/by_hand.toml), `make rtl-check` (the logic's self-checking bench and reset test)
+and `make signoff`.
 
 ## Layout of the project
 
@@ -129,5 +217,7 @@ PD release), `make mismatch` (the correction DAC's DNL over 30 mismatch samples)
 | rtl/ | the MNC engine in synthesisable SystemVerilog |
 | scripts/ | measurement scripts |
 | tests/ | script tests, the logic's testbench, test inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
-| doc/ | design review and design notes |
+| layout/ | the Magic script that draws the current-source core |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| corners/ | the configuration of the benches and crossed corners run by hand |
+| doc/ | design review, design notes and the core's picture |

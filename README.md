@@ -32,8 +32,9 @@ holds it simulates its extraction with parallel units merged. Every other block 
 the schematic, with junction areas and estimated wire loads. The specification's rows are
 judged by `signoff run` in CI at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 105 C, resistors and capacitors low). The tables
-below come from one run of `.ci/run` on a clean clone of this revision, named "CI run",
-unless a row says otherwise. A dash marks a corner where the bench printed no figure.
+below come from one run of `.ci/run` on a clean clone of commit 12a56ce, named "CI run",
+unless a row says otherwise (later commits change the documents, the pending list and
+the hand-run files only). That run shared the machine with other runs. A dash marks a corner where the bench printed no figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|

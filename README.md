@@ -38,21 +38,20 @@ the hand-run files only). That run shared the machine with other runs. A dash ma
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 54.1 dB | 36.1 dB | not finished (1) | whole |
-| SFDR, whole circuit | (printed) | 64.4 dBc | 46.1 dBc | not finished (1) | whole |
-| ADC SNDR from the decimated codes | (printed) | 32.5 dB | 33.8 dB | not finished (1) | whole |
-| power: analog and driver supplies | at most 12 mW at tt | 4.33 mW | 3.64 mW | not finished (1) | whole |
+| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 54.1 dB | 36.1 dB | 56.5 dB | whole |
+| SFDR, whole circuit | (printed) | 64.4 dBc | 46.1 dBc | 68.3 dBc | whole |
+| ADC SNDR from the decimated codes | (printed) | 32.5 dB | 33.8 dB | 22.3 dB | whole |
+| power: analog and driver supplies | at most 12 mW at tt | 4.33 mW | 3.64 mW | 5.19 mW | whole |
 | sfdr: DEM and MNC off, ADC off | at least 50 dBc, extracted core | 68.2 dBc | 45.9 dBc | 67.8 dBc | tone_off |
 | SNDR, DEM and MNC off, ADC off | (printed) | 60.6 dB | 35.4 dB | 57.5 dB | tone_off |
-| wake: PD release to 1 LSB | at most 1.0 us | 0.675 us (2) | 0.625 us (3) | 0.625 us (3) | wake |
-| adc_start: both rings within 5% | at most 1.0 us | 0.199 us (3) | 0.366 us (3) | 0.198 us (2) | adc_start |
+| wake: PD release to 1 LSB | at most 1.0 us | 0.675 us | 0.625 us | 0.650 us | wake |
+| adc_start: both rings within 5% | at most 1.0 us | 0.199 us | 0.366 us | 0.198 us | adc_start |
 | pd_current (stretch), ff_hot | at most 2 uA | | | 3.75 uA (3) | pd |
 | corr_dnl: worst of 30 mismatch samples | at most 0.5 LSB | 0.179 LSB (2) | 0.194 LSB (2) | 0.163 LSB (2) | corr_dnl |
 | rtl_bench, rtl_reset | 0 failures, 0 unknown outputs | 0, 0 (4) | | | rtl |
 
-(1) The CI run was written up while whole at ff_hot was still running. (2) Single-corner
-run of the CI run's revision, extracted core. (3) Single-corner run during the work, with
-the final bias and the schematic core. (4) `make rtl-check`.
+(2) Single-corner run of the CI run's revision, extracted core. (3) Single-corner run
+during the work, with the final bias and the schematic core. (4) `make rtl-check`.
 
 main_corners is not met. The element bits no longer overwrite latch A at ss_cold, but the
 transitions into the data phase still carry a code-dependent error there (design notes,
@@ -174,7 +173,7 @@ cores (the core extracted, the record 750 ns of start-up and 128 periods):
 
 | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| whole | 95.2 min | 94.3 min | not finished |
+| whole | 95.2 min | 94.3 min | 107.5 min |
 | tone_off | 69.0 min | 74.5 min | 74.5 min |
 
 Both stay far over their budgets of 40 and 35 CPU-min. Writing the ring and sampler sizes

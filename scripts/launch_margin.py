@@ -82,13 +82,13 @@ def margins(table, launches):
         if not moved:
             measured.append(None)
             continue
+        if offset is not None and offset + k < len(falls):
+            target = falls[offset + k] + delay * 1e-9
+        else:
+            target = None
         times = []
         for e in moved:
             edges = bit_edges[e]
-            if offset is not None and offset + k < len(falls):
-                target = falls[offset + k] + delay * 1e-9
-            else:
-                target = None
             if not len(edges):
                 raise MeasureError(f"element {e} never switches")
             pick = edges[np.argmin(np.abs(edges - target))] if target is not None else edges[0]

@@ -141,24 +141,50 @@ Element bits overwriting latch A at ss_cold
    kept every flat level within 6 LSB (1.2 LSB rms) but gave only 35.5 dB,
    which the next entry follows up.
 
-Errors in the transitions at ss_cold (open)
+Errors in the transitions at ss_cold
    With the latches right, the whole run at ss_cold (35.5 dB, single-corner
-   run, schematic core) still departs from the code in the segments where
+   run, schematic core) still departed from the code in the segments where
    latch A and then latch B move their switches from reset into data (PH1 and
-   PH2). The rz_error bench, which drives the array with the DEM-off bits of
-   the tone, puts 2.9 and 2.2 LSB rms of non-linear error in PH1 and PH2 at
-   ss_cold against under 1 LSB at tt. One cause is that every weight has the
-   same driver, so a 64's gate carries 64 unit switches and crosses mid-swing
-   0.80 ns into PH1 against 0.33 ns for a 1 at ss_cold. Both gates of the
-   64's pair are low together for about 0.3 ns, and the LSB segment moves
-   ahead of the 64s. Drivers scaled with the weight lined the edges up within
-   0.03 ns, but cut the ss_cold period error only from 0.78 to 0.64 LSB and
-   raised the ff_hot one from 0.24 to 0.47 LSB, because they took a third more
-   charge from VH, which then sagged 50 mV at ff_hot. They were not kept, and
-   the rest of the error is not found. The bench has no XSPICE device, so it
-   runs at ngspice's usual truncation tolerance, while the tone runs use
-   ``xtrtol=20``. Part of the tone runs' corner losses may thus be the
-   simulator's, which is not checked yet.
+   PH2). One cause is that every weight has the same driver, so a 64's gate
+   carries 64 unit switches and crosses mid-swing 0.80 ns into PH1 against
+   0.33 ns for a 1 at ss_cold (rz_error bench). Drivers scaled with the weight
+   lined the edges up within 0.03 ns, but cut the rz_error bench's period
+   error at ss_cold only from 0.78 to 0.64 LSB and raised the ff_hot one from
+   0.24 to 0.47 LSB, because they took a third more charge from VH, which then
+   sagged 50 mV at ff_hot. They were not kept. The larger cause is the next
+   entry. ``trtol=20`` in the rz_error bench at ss_cold moved its period SNDR
+   only from 51.9 to 51.3 dB, so the tone runs' looser truncation tolerance
+   is not the cause.
+
+Latch A collapsing at ss_cold
+   A 1.3 us rerun of tone_off at ss_cold with the latch nodes saved (extracted
+   core) showed latch A of the 64s, in some periods, pulling both sides down
+   together as PH1 rose, the side whose input was off falling first. Both
+   sides then sat near 0 V, so both pairs of sub-DAC A went to opposite
+   outputs and cancelled, and the output fell toward zero for 2 to 4 ns of
+   the A half while the right side recovered through the weak cross-coupled
+   PMOS. The cross-coupled pair's foot came on with ph0b, one inverter after
+   PH0 fell, no later than the tail (PH1A), so with both sides precharged the
+   foot pulled them down in common and the first small imbalance decided the
+   side. What set that imbalance was not traced. The feet now come from FTA
+   and FTB, NOT PH0 and NOT PH1 whose rise two long-channel inverters hold back
+   by about 1 ns and whose fall follows the phase at once. The input pair then
+   pulls its side down alone, the other side is held by the cross-coupled
+   PMOS, and the foot only holds the state. In a rerun of the same bench the
+   ratio of the A half's level to the full level, 4.5 ns into PH1, spread with
+   a standard deviation of 0.059 over 25 periods against 0.138 before (lowest
+   0.38 against 0.06, the ideal being 0.5), and the rz_error bench's period
+   SNDR at ss_cold rose from 51.9 to 52.6 dB (single-corner runs, extracted
+   core). The launch bench still gives 10.12 and 14.88 ns at ss_cold.
+
+Port names that differ from a node only in case
+   The first version of the delayed feet named the driver's new ports FA and
+   FB, while the driver's foot nodes were already called fa and fb. ngspice
+   folds case, so each latch's cross-coupled pair had its source on the foot
+   enable line. The held low side sat near 0.5 V, the rz_error bench's flat
+   error rose from 1.1 to 4.4 LSB, and the tone runs' operating point needed
+   true gmin stepping and started with VH at 0 V. The ports are now FTA and
+   FTB.
 
 Latch B reading latch A's latch nodes
    Latch B first evaluated from latch A's latch nodes, which are both high

@@ -177,6 +177,21 @@ Latch A collapsing at ss_cold
    SNDR at ss_cold rose from 51.9 to 52.6 dB (single-corner runs, extracted
    core). The launch bench still gives 10.12 and 14.88 ns at ss_cold.
 
+Slower data edges at tt after the foot change (open)
+   With the feet held back, the CI run of commit 06a7fc5 (extracted core)
+   gave tone_off 50.9 dB at ss_cold against 35.4 dB before, but 59.0 dB at tt
+   and 55.9 dB at ff_hot against 60.6 and 57.5 dB, and the whole run 51.5 dB
+   at tt against 54.1 dB. For the first nanosecond of PH1 the input pair alone
+   now pulls the chosen side down, through the gates of up to 64 unit
+   switches, so the 64s' edges are likely to lag the LSB segment's more than
+   before. This is not measured yet. Separately, a 1.5 us whole run at tt of
+   the revision before this change (DEM on, ADC and correction DAC powered
+   down) put 0.21 LSB rms of period-mean error on the output over 500 to
+   1475 ns, against 0.53 LSB rms over the same periods of the CI run of
+   12a56ce with them running. The correction DAC's latches decided right in
+   all 168 cases checked in a second run, so the running ADC is the likely
+   source. Its path into the output is not traced.
+
 Port names that differ from a node only in case
    The first version of the delayed feet named the driver's new ports FA and
    FB, while the driver's foot nodes were already called fa and fb. ngspice

@@ -32,35 +32,35 @@ holds it simulates its extraction with parallel units merged. Every other block 
 the schematic, with junction areas and estimated wire loads. The specification's rows are
 judged by `signoff run` in CI at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 105 C, resistors and capacitors low). The tables
-below come from one run of `.ci/run` on a clean clone of commit 12a56ce, named "CI run",
-unless a row says otherwise (later commits change the documents, the pending list and
-the hand-run files only). That run shared the machine with other runs. A dash marks a corner where the bench printed no figure.
+below come from one run of `.ci/run` on a clean clone of commit 06a7fc5, named "CI run",
+unless a row says otherwise (later commits change the documents and the pending list
+only). A dash marks a corner where the bench printed no figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 54.1 dB | 36.1 dB | 56.5 dB | whole |
-| SFDR, whole circuit | (printed) | 64.4 dBc | 46.1 dBc | 68.3 dBc | whole |
-| ADC SNDR from the decimated codes | (printed) | 32.5 dB | 33.8 dB | 22.3 dB | whole |
-| power: analog and driver supplies | at most 12 mW at tt | 4.33 mW | 3.64 mW | 5.19 mW | whole |
-| sfdr: DEM and MNC off, ADC off | at least 50 dBc, extracted core | 68.2 dBc | 45.9 dBc | 67.8 dBc | tone_off |
-| SNDR, DEM and MNC off, ADC off | (printed) | 60.6 dB | 35.4 dB | 57.5 dB | tone_off |
-| wake: PD release to 1 LSB | at most 1.0 us | 0.675 us | 0.625 us | 0.650 us | wake |
+| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 51.5 dB | 48.4 dB | 56.8 dB | whole |
+| SFDR, whole circuit | (printed) | 63.6 dBc | 57.3 dBc | 67.5 dBc | whole |
+| ADC SNDR from the decimated codes | (printed) | 30.6 dB | 38.0 dB | 13.3 dB | whole |
+| power: analog and driver supplies | at most 12 mW at tt | 4.36 mW | 3.66 mW | 5.22 mW | whole |
+| sfdr: DEM and MNC off, ADC off | at least 50 dBc, extracted core | 68.5 dBc | 60.7 dBc | 65.9 dBc | tone_off |
+| SNDR, DEM and MNC off, ADC off | (printed) | 59.0 dB | 50.9 dB | 55.9 dB | tone_off |
+| wake: PD release to 1 LSB | at most 1.0 us | 0.675 us | 0.625 us | 0.625 us | wake |
 | adc_start: both rings within 5% | at most 1.0 us | 0.199 us | 0.366 us | 0.198 us | adc_start |
-| pd_current (stretch), ff_hot | at most 2 uA | | | 3.75 uA (3) | pd |
-| corr_dnl: worst of 30 mismatch samples | at most 0.5 LSB | 0.179 LSB (2) | 0.194 LSB (2) | 0.163 LSB (2) | corr_dnl |
+| pd_current (stretch), ff_hot | at most 2 uA | | | 4.13 uA | pd |
+| corr_dnl: worst of 30 mismatch samples | at most 0.5 LSB | 0.179 LSB | 0.194 LSB | 0.163 LSB | corr_dnl |
 | rtl_bench, rtl_reset | 0 failures, 0 unknown outputs | 0, 0 (4) | | | rtl |
 
-(2) Single-corner run of the CI run's revision, extracted core. (3) Single-corner run
-during the work, with the final bias and the schematic core. (4) `make rtl-check`.
+(4) `make rtl-check`.
 
-main_corners is not met. The element bits no longer overwrite latch A at ss_cold, but the
-transitions into the data phase still carry a code-dependent error there (design notes,
-"Errors in the transitions at ss_cold"). The whole run at tt lost 2.5 dB against the first cut (56.6 dB) while tone_off at tt gained
-2 dB, and at ss_cold both the whole run and tone_off fall near 36 dB. In both the error
-sits in the few ns after PH1 rises and does not average out over a period. The rz_error
-bench, which has no XSPICE device and so runs at ngspice's usual truncation tolerance, shows
-far less there, so the tone runs' looser tolerance with the clock source's slower edges is
-the first suspect. main_typ, main_corners and sfdr are listed in `signoff/pending`.
+main_corners and main_typ are not met. At ss_cold latch A of the large elements used to
+pull both its sides down in some periods as PH1 rose, so sub-DAC A gave nothing for 2 to
+4 ns of its half (design notes, "Latch A collapsing at ss_cold"). Each latch's
+cross-coupled foot now comes on about 1 ns after its input tail, which took whole at
+ss_cold from 36.1 to 48.4 dB and tone_off from 35.4 to 50.9 dB, and met sfdr at every
+corner. The same change cost 1.6 dB of tone_off at tt and ff_hot and 2.6 dB of whole at
+tt, and the running ADC adds error of its own at tt (design notes, "Slower data edges at
+tt after the foot change"). Both are listed in `signoff/pending`. pd_current rose from
+3.75 to 4.13 uA with the added gates and stays a missed stretch row.
 
 The project adds rows of its own. The launch rows come from a bench that sweeps the
 element bits' launch around latch A's evaluation window (PH1), and the ring rows from
@@ -68,23 +68,20 @@ vi_range, which sweeps the V/I over the corner's own output range.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| launch_hold: from CLK40's fall back to the nearest launch that overwrites latch A | at least 3 ns | 10.29 ns | 10.05 ns (1) | 10.04 ns (1) |
-| launch_setup: from CLK40's fall to the nearest launch that latch A misses | at least 3 ns | 14.71 ns | 14.85 ns (1) | 14.96 ns (1) |
-| launch_nominal: wrong element states away from the swept launches | 0 | 0 | 0 (1) | 0 (1) |
+| launch_hold: from CLK40's fall back to the nearest launch that overwrites latch A | at least 3 ns | 10.29 ns | 10.12 ns | 10.54 ns |
+| launch_setup: from CLK40's fall to the nearest launch that latch A misses | at least 3 ns | 14.71 ns | 14.88 ns | 14.98 ns |
+| launch_nominal: wrong element states away from the swept launches | 0 | 0 | 0 | 0 |
 | ring_fmin: slowest ring over the output range | at least 40 MHz | 72.4 MHz | 75.7 MHz | 49.3 MHz |
 | ring_fmax: fastest ring over the output range | at most 160 MHz | 128.2 MHz | 135.9 MHz | 98.0 MHz |
 | vi_saturation: least V/I saturation margin over the output range | at least 0.05 V | 0.187 V | 0.126 V | 0.185 V |
 
-These figures come from single-corner runs of the CI run's revision (`signoff sim` on the
-same clone). The runs marked (1) used an earlier sweep of the same bench (0.5 ns steps
-from -12.5 to -8.5 ns and 11 to 16 ns), the ss_cold one with the schematic core. The
-launch margins are counted at the drivers' inputs from CLK40's falling edge at the clock
+These figures come from the CI run. The launch margins are counted at the drivers' inputs from CLK40's falling edge at the clock
 generator, where the logic launches the bits, so the logic's own clock-to-output delay
 adds to the hold margin and takes from the setup margin. Latch A is transparent for all
 of PH1, so the window closes as PH1 falls, about 10.2 ns before CLK40 falls.
 
 A run of the launch bench at ss_cold with a seven times tighter truncation tolerance and a
-halved relative tolerance was started but had not finished when this was written.
+halved relative tolerance was started in earlier work but not finished, and was not run again.
 
 ### The drawn core
 
@@ -125,7 +122,8 @@ a 16 named as its neighbour's, is caught by LVS.
 | noise | .noise estimate of bias, cell and loads (dBFS) | -71.4 | -71.1 | -72.1 |
 | vi_range | V/I input range (V) | 1.269 to 1.768 | 1.033 to 1.584 | 1.505 to 1.951 |
 
-These are single-corner runs of the CI run's revision with the extracted core. The core
+These are single-corner runs of commit 12a56ce, before the latch change, with the
+extracted core. The core
 devices' own vdsat needs the schematic core (`signoff sim ... --schematic`), because the
 extracted devices are renumbered.
 
@@ -142,6 +140,8 @@ corners/by_hand.toml) at corners that pair the process the other way round from 
 locked ones: ss at 1.62 V and 105 C (ss_hot), ff at 1.62 V and -40 C (ff_cold), and ss
 and ff at 1.8 V and 27 C with resistors and capacitors at the opposite extreme (ss_rlow,
 ff_rhigh). The core in these runs is the extracted one except in vi_range and rz_error.
+All of them predate commit 06a7fc5, which changed the driver latches' feet, and were not
+run again after it.
 
 | Bench | Figure | ss_hot | ff_cold | ss_rlow | ff_rhigh |
 |---|---|---|---|---|---|
@@ -173,16 +173,20 @@ cores (the core extracted, the record 750 ns of start-up and 128 periods):
 
 | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| whole | 95.2 min | 94.3 min | 107.5 min |
-| tone_off | 69.0 min | 74.5 min | 74.5 min |
+| whole | 96.9 min | 95.8 min | 110.8 min |
+| tone_off | 75.6 min | 72.1 min | 78.2 min |
+| launch | 19.2 min | 19.9 min | 19.5 min |
 
 Both stay far over their budgets of 40 and 35 CPU-min. Writing the ring and sampler sizes
 out saved the two minutes of netlist parsing of every run, and the clock source's 150 ps
 edges cut the time points by about a sixth, but a whole run at ss_cold still takes
-23,278 time points at 8.7 Newton iterations each. Looser vntol and abstol saved nothing
-in a 500 ns tone_off run. The short benches take about 15 to 25 CPU-min each (launch,
-wake, rz_error) or less. CI itself took over the planned 75 minutes, and `.ci/run` now
-prints every run's transient CPU time at its end.
+about 25,000 time points at 8 Newton iterations each. Looser vntol and abstol saved
+nothing in a 500 ns tone_off run, and ngspice's device bypass changed a 200 ns tone_off
+run's output by up to 82 mV, so it is not used. With three to five runs sharing the machine a Newton iteration
+of tone_off takes about 17 ms against 27 ms with eight runs sharing it. The short benches
+take about 15 to 25 CPU-min each (launch, wake, rz_error) or less. The CI run took 117
+minutes, over the planned 75 and close to the 120-minute limit; `.ci/run` prints every
+run's transient CPU time at its end.
 
 The whole list of what is not yet met or not yet built is `signoff/pending`, which CI
 prints.

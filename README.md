@@ -57,10 +57,11 @@ pull both its sides down in some periods as PH1 rose, so sub-DAC A gave nothing 
 4 ns of its half (design notes, "Latch A collapsing at ss_cold"). Each latch's
 cross-coupled foot now comes on about 1 ns after its input tail, which took whole at
 ss_cold from 36.1 to 48.4 dB and tone_off from 35.4 to 50.9 dB, and met sfdr at every
-corner. The same change cost 1.6 dB of tone_off at tt and ff_hot and 2.6 dB of whole at
-tt, and the running ADC adds error of its own at tt (design notes, "Slower data edges at
-tt after the foot change"). Both are listed in `signoff/pending`. pd_current rose from
-3.75 to 4.13 uA with the added gates and stays a missed stretch row.
+corner (against the CI run of commit 12a56ce). Against the same run, tone_off lost 1.6 dB
+at tt and ff_hot and whole 2.6 dB at tt, and the running ADC adds error of its own at tt
+(design notes, "Slower data edges at tt after the foot change"). Both are listed in
+`signoff/pending`. pd_current, 3.75 uA in an earlier single-corner run, is 4.13 uA and
+stays a missed stretch row; the cause of the rise is not traced.
 
 The project adds rows of its own. The launch rows come from a bench that sweeps the
 element bits' launch around latch A's evaluation window (PH1), and the ring rows from

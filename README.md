@@ -150,7 +150,7 @@ rows marked (5), which are runs of that commit.
 | cell_headroom (2) | cascode Vds, switch margin (V) | 0.236, 0.355 | 0.241, 0.412 | 0.374, 0.562 | 0.379, 0.416 |
 | corr_dnl (2) | LSB without mismatch (uA) | 0.446 | 0.516 | 0.467 | 0.489 |
 | core_dc (2) | element 0, four sources (uA) | 0.976 | 0.976 | 0.976 | 0.976 |
-| launch (5) | hold, setup (ns) | 10.16, 14.84 | not finished | 10.42, 15.06 | 10.00, 15.00 |
+| launch (5) | hold, setup (ns) | 10.16, 14.84 | 10.18, 14.70 | 10.42, 15.06 | 10.00, 15.00 |
 | wake (5) | PD release to 1 LSB (us) | 0.75 | not finished | 0.65 | 0.65 |
 | adc_start | both rings within 5% (us) | 0.206 | 0.255 | 0.245 | 0.192 |
 | pd | supply current in PD (uA) | 0.23 | 0.48 | 0.55 | 0.74 |
@@ -162,8 +162,8 @@ Runs marked (2) used the bias before its fast charge was reworked, (3) a V/I bia
 intermediate revision, and (4) the schematic core. Every block kept working at the
 crossed corners. Before the latch change, wake at ss_hot printed no figure, because the
 output kept single-period steps of 1.3 to 1.4 LSB to the end of its run; with it, wake
-settles in 0.75 us there. The launch and wake runs at ff_cold had not finished when this
-was written.
+settles in 0.75 us there. The wake run at ff_cold had not finished when this was
+written.
 
 ## CPU time
 

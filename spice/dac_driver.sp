@@ -7,8 +7,8 @@
 * latch A, because C changes again as PH4 starts. It reads the inverted sides of A, which
 * are both low while A resets, so its own two sides never short through the input pair.
 * Each latch's cross-coupled foot (FTA, FTB) comes on about 1 ns after its input tail. With both
-* sides precharged, a foot that comes on with the tail pulls both sides down together, and a
-* kick from the switch gates can then set the wrong side first (sides collapsed at ss_cold).
+* sides precharged, a foot that comes on with the tail pulls both sides down together, and
+* the first small imbalance, not always the input's, then picks the side (seen at ss_cold).
 
 * complement of the element bit
 xcbp cb C VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -67,9 +67,16 @@ xlogic lclk lclk40 rst_n pd dem_en mnc_en cal_en adapt_en
 + lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 lc11 lc12 lc13 lc14
 + lc15 lc16 lc17 lc18 lc19 lc20 lc21 lc22 lc23 lc24 lc25 lc26 lc27
 + lx0 lx1 lx2 lx3 lx4 lx5 ladc_off logic
-* Start from a running macro with PD long released. Without this the operating point can
-* leave the PD synchroniser set, and the run would begin with a whole wake-up.
-.nodeset v(xdut.xclk.sync1)=0 v(xdut.xclk.pds_int)=0
+* Start from a running macro with PD long released, the phase ring empty as after PD, and
+* the fast-charge count stopped at eight. The flops are bistable, so a .nodeset did not hold
+* them and the run could begin with a whole wake-up. .ic clamps each flop's output and slave
+* node for the operating point only.
+.ic v(xdut.xclk.sync1)=0 v(xdut.xclk.xsync1.sa)={vdd}
++ v(xdut.xclk.pds_int)=0 v(xdut.xclk.xsync2.sa)={vdd}
++ v(xdut.xclk.q0)=0 v(xdut.xclk.xff0.sa)={vdd} v(xdut.xclk.q1)=0 v(xdut.xclk.xff1.sa)={vdd}
++ v(xdut.xclk.q2)=0 v(xdut.xclk.xff2.sa)={vdd} v(xdut.xclk.q3)=0 v(xdut.xclk.xff3.sa)={vdd}
++ v(xdut.xclk.q4)=0 v(xdut.xclk.xff4.sa)={vdd}
++ v(xdut.xclk.q3c)={vdd} v(xdut.xclk.xc3.sa)=0 v(xdut.xclk.xc3.mb)=0 v(xdut.xclk.xc3.ma)={vdd}
 
 .model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/zinmnc_cosim_tone.vvp"] delay=100p
 

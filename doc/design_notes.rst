@@ -72,6 +72,27 @@ Device bypass in ngspice
    0.725 us without bypass). The option is gone. It had saved about 15% of the
    wake run's time.
 
+Clock source without breakpoints
+   About 110 of the 153 time points of a 25 ns period sit at the clock
+   source's ten edges, because ngspice cuts its step to a tenth of the ramp
+   at each corner of a pulse and then only doubles it. A tone_off run at tt
+   with a smooth clock (a tanh of a sine, 146 ps edges, no corners) needed
+   927 time points for 400 ns against 2537, but with ``xtrtol=20`` its steps
+   crossed whole clock edges, and the output went wrong in the 16th period
+   (400 ns runs, extracted core). The runs at ``xtrtol=7`` and 12 did not line
+   up with the pulse-clock run at any shift, and why was not traced. The pulse
+   source stays, so at these tolerances the accuracy at the edges rests on
+   its corners.
+
+Clock generator from kit cells
+   The clock generator was built from kit cells, whose netlists write every
+   finger as a device, and it was 541 of the whole circuit's 3301 simulated
+   devices. It is now written as transistors with the kit cells' widths and
+   hvt PMOS, each multi-finger stage as one device with m and the seven
+   flops on clki sharing one clock inverter, 326 devices in all. In a 400 ns
+   run at tt every edge stayed within 50 ps of the kit version's (164 ps for
+   PDS), with the same edges of PH0 to PH4, CLK40, CLKO and FC.
+
 Memory of parallel sign-off runs
    Each whole-circuit or tone run holds about 2.3 GB, most of it the kit's
    model cards. Eight of them beside a few hand runs filled the machine's
@@ -242,7 +263,14 @@ Run starting with the PD synchroniser set
    In the first whole-circuit runs the operating point left the PD synchroniser
    flops set, so the bias came up from power-down during the record. The tone
    benches give the synchroniser a ``.nodeset`` at its released state, which is
-   the state of a macro that has run for a while.
+   the state of a macro that has run for a while. With the clock generator's
+   own flops the ``.nodeset`` no longer held, and the operating point came up
+   with PDS set and the fast-charge count at zero (400 ns tone_off run at tt).
+   The tone benches now clamp each flop's output and slave node with ``.ic``
+   for the operating point only: synchroniser released, phase ring empty and
+   count stopped at eight, the state that the kit-cell version's operating
+   point had. Its flat levels then agree with the kit-cell version's within
+   0.55 LSB (0.34 LSB rms) over the first 400 ns.
 
 Sampler clock with the ADC off
    With the ADC powered down both sides of every sense amplifier sit equal, so

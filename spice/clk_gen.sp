@@ -1,58 +1,150 @@
 * zinmnc clock generator: five RZ phases, CLK40 and the power-down release
 .subckt clk_gen CLK PD PH0 PH1 PH2 PH3 PH4 CLK40 CLKO PDS PDSB FC VDDDRV VSS
 
+* Gate widths are those of the kit cells that the first version used, hvt PMOS included. Every
+* multi-finger stage is one device with m, and the seven flops on clki share one clock inverter,
+* which takes the block from 541 simulated devices, a sixth of the whole circuit, to 326.
+
 * input clock, stopped by PD
 * The pin gates the clock directly so that nothing toggles in PD. A runt edge at release
 * only reaches the synchroniser, whose second flop resolves it.
-xpdinv PD VSS VSS VDDDRV VDDDRV pd_n sky130_fd_sc_hd__clkinv_1
-xclkin CLK pd_n VSS VSS VDDDRV VDDDRV clki sky130_fd_sc_hd__and2_4
+xpdp pd_n PD VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpdn pd_n PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgap clkn CLK VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgbp clkn pd_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgan clkn CLK gx VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xgbn gx pd_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xclkip clki clkn VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclkin clki clkn VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xckbp ckb clki VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckbn ckb clki VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * PD release synchroniser
 * PD sets both flops at once, so PDS asserts without a clock. Release passes two CLK edges,
 * which keeps the phase ring out of its recovery window (one release in five hit it unsynchronised).
-xsync1 clki VSS pd_n VSS VSS VDDDRV VDDDRV sync1 sky130_fd_sc_hd__dfstp_1
-xsync2 clki sync1 pd_n VSS VSS VDDDRV VDDDRV pds_int sky130_fd_sc_hd__dfstp_1
-xpdsinv pds_int VSS VSS VDDDRV VDDDRV pdsb_int sky130_fd_sc_hd__clkinv_2
-xpdsbuf pds_int VSS VSS VDDDRV VDDDRV PDS sky130_fd_sc_hd__buf_4
-xpdsbbuf pdsb_int VSS VSS VDDDRV VDDDRV PDSB sky130_fd_sc_hd__buf_4
+xsync1 VSS clki ckb PD pd_n sync1 VDDDRV VSS clk_gen_dffs
+xsync2 sync1 clki ckb PD pd_n pds_int VDDDRV VSS clk_gen_dffs
+xpdsbp pdsb_int pds_int VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdsbn pdsb_int pds_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdsip pds_m pds_int VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdsin pds_m pds_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xpdsop PDS pds_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdson PDS pds_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xpdsbbip pdsb_m pdsb_int VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdsbbin pdsb_m pdsb_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xpdsbbop PDSB pdsb_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdsbbon PDSB pdsb_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * one-hot phase ring
 * The first stage takes the NOR of the first four, so any state, 00000 or 11000 included,
 * returns to one-hot within five CLK periods. Held at 00000 in PD, it starts in PH0.
-xnor4 q0 q1 q2 q3 VSS VSS VDDDRV VDDDRV d0 sky130_fd_sc_hd__nor4_1
-xff0 clki d0 pdsb_int VSS VSS VDDDRV VDDDRV q0 sky130_fd_sc_hd__dfrtp_1
-xff1 clki q0 pdsb_int VSS VSS VDDDRV VDDDRV q1 sky130_fd_sc_hd__dfrtp_1
-xff2 clki q1 pdsb_int VSS VSS VDDDRV VDDDRV q2 sky130_fd_sc_hd__dfrtp_1
-xff3 clki q2 pdsb_int VSS VSS VDDDRV VDDDRV q3 sky130_fd_sc_hd__dfrtp_1
-xff4 clki q3 pdsb_int VSS VSS VDDDRV VDDDRV q4 sky130_fd_sc_hd__dfrtp_1
+xn4pa n4a q0 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn4pb n4b q1 n4a VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn4pc n4c q2 n4b VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn4pd d0 q3 n4c VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn4n0 d0 q0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xn4n1 d0 q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xn4n2 d0 q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xn4n3 d0 q3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xff0 d0 clki ckb pds_int pdsb_int q0 VDDDRV VSS clk_gen_dffr
+xff1 q0 clki ckb pds_int pdsb_int q1 VDDDRV VSS clk_gen_dffr
+xff2 q1 clki ckb pds_int pdsb_int q2 VDDDRV VSS clk_gen_dffr
+xff3 q2 clki ckb pds_int pdsb_int q3 VDDDRV VSS clk_gen_dffr
+xff4 q3 clki ckb pds_int pdsb_int q4 VDDDRV VSS clk_gen_dffr
 
 * phase drivers
 * PH0 and PH1 each fan out to 34 drivers along the array, so they get the larger buffers.
-xph0 q0 VSS VSS VDDDRV VDDDRV PH0 sky130_fd_sc_hd__clkbuf_8
-xph1 q1 VSS VSS VDDDRV VDDDRV PH1 sky130_fd_sc_hd__clkbuf_8
-xph2 q2 VSS VSS VDDDRV VDDDRV PH2 sky130_fd_sc_hd__clkbuf_4
-xph3 q3 VSS VSS VDDDRV VDDDRV PH3 sky130_fd_sc_hd__clkbuf_4
-xph4 q4 VSS VSS VDDDRV VDDDRV PH4 sky130_fd_sc_hd__clkbuf_4
+xph0ip ph0_m q0 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph0in ph0_m q0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph0op PH0 ph0_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph0on PH0 ph0_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph1ip ph1_m q1 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph1in ph1_m q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph1op PH1 ph1_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph1on PH1 ph1_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph2ip ph2_m q2 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph2in ph2_m q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph2op PH2 ph2_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph2on PH2 ph2_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph3ip ph3_m q3 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph3in ph3_m q3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph3op PH3 ph3_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph3on PH3 ph3_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph4ip ph4_m q4 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph4in ph4_m q4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph4op PH4 ph4_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph4on PH4 ph4_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CLK40 over PH2 and PH3
-xor40 q2 q3 VSS VSS VDDDRV VDDDRV clk40_int sky130_fd_sc_hd__or2_2
-xclk40 clk40_int VSS VSS VDDDRV VDDDRV CLK40 sky130_fd_sc_hd__clkbuf_8
+xorpa orx q2 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xorpb or_n q3 orx VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xorna or_n q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xornb or_n q3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xorp clk40_int or_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xorn clk40_int or_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xc40ip c40_m clk40_int VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc40in c40_m clk40_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc40op CLK40 c40_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc40on CLK40 c40_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gated sampler and logic clock
-xgate clki pdsb_int VSS VSS VDDDRV VDDDRV clkg sky130_fd_sc_hd__dlclkp_4
-xclko clkg VSS VSS VDDDRV VDDDRV CLKO sky130_fd_sc_hd__clkbuf_4
+* The enable latch is open while clki is low, so the gate can only change between pulses.
+xenn pdsb_int ckb en VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenp pdsb_int clki en VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xenbp en_n en VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xenbn en_n en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xekp1 ek1 en_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xekp2 en ckb ek1 VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xekn2 en clki ek2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xekn1 ek2 en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgcpa gclk_n clki VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgcpb gclk_n en VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgcna gclk_n clki gcx VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xgcnb gcx en VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xgclkp clkg gclk_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgclkn clkg gclk_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xclkoip clko_m clkg VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclkoin clko_m clkg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclkoop CLKO clko_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclkoon CLKO clko_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * fast-charge window
 * A ripple count of eight CLK40 periods (200 ns). The count stops itself by gating its own clock,
 * and the gate can only shorten a high pulse, so no extra edge reaches the counter.
-xnq3 q3c VSS VSS VDDDRV VDDDRV q3c_n sky130_fd_sc_hd__clkinv_1
-xcgate clk40_int q3c_n VSS VSS VDDDRV VDDDRV cclk sky130_fd_sc_hd__and2_1
-xc0 cclk q0c_n pdsb_int VSS VSS VDDDRV VDDDRV q0c q0c_n sky130_fd_sc_hd__dfrbp_1
-xc1 q0c_n q1c_n pdsb_int VSS VSS VDDDRV VDDDRV q1c q1c_n sky130_fd_sc_hd__dfrbp_1
-xc2 q1c_n q2c_n pdsb_int VSS VSS VDDDRV VDDDRV q2c q2c_n sky130_fd_sc_hd__dfrbp_1
-xc3 q2c_n q3c_n pdsb_int VSS VSS VDDDRV VDDDRV q3c q3c_n sky130_fd_sc_hd__dfrbp_1
-xfc pds_int q3c VSS VSS VDDDRV VDDDRV fc_int sky130_fd_sc_hd__nor2_2
-xfcbuf fc_int VSS VSS VDDDRV VDDDRV FC sky130_fd_sc_hd__buf_4
+xq3cnp q3c_n q3c VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xq3cnn q3c_n q3c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xccpa cclk_n clk40_int VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xccpb cclk_n q3c_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xccna cclk_n clk40_int ccx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xccnb ccx q3c_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcclkp cclk cclk_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcclkn cclk cclk_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xc0kp c0kb cclk VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xc0kn c0kb cclk VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc0 q0c_n cclk c0kb pds_int pdsb_int q0c VDDDRV VSS clk_gen_dffr
+xc0qp q0c_n q0c VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc0qn q0c_n q0c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1kp c1kb q0c_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xc1kn c1kb q0c_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1 q1c_n q0c_n c1kb pds_int pdsb_int q1c VDDDRV VSS clk_gen_dffr
+xc1qp q1c_n q1c VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc1qn q1c_n q1c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2kp c2kb q1c_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xc2kn c2kb q1c_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2 q2c_n q1c_n c2kb pds_int pdsb_int q2c VDDDRV VSS clk_gen_dffr
+xc2qp q2c_n q2c VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc2qn q2c_n q2c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3kp c3kb q2c_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xc3kn c3kb q2c_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3 q3c_n q2c_n c3kb pds_int pdsb_int q3c VDDDRV VSS clk_gen_dffr
+xfcpa fcx pds_int VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfcpb fc_int q3c fcx VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfcna fc_int pds_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xfcnb fc_int q3c VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xfcip fc_m fc_int VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfcin fc_m fc_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xfcop FC fc_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfcon FC fc_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * estimated wire loads
 * The phase lines run the length of the array (about 400 um of met2 each).
@@ -64,3 +156,59 @@ cw_pds PDS VSS 30f
 cw_pdsb PDSB VSS 30f
 cw_fc FC VSS 20f
 .ends clk_gen
+
+* rising-edge flop, Q low while R (RB low)
+.subckt clk_gen_dffr D CK CKB R RB Q VDD VSS
+
+* master, open while CK is low
+xm1n D CKB ma VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p D CK ma VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2pa mb ma VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2pb mb RB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2na mb ma mx VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xm2nb mx RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xm3pa mk1 mb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3pb ma CKB mk1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3nb ma CK mk2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3na mk2 mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave, open while CK is high
+xs1n mb CK sa VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1p mb CKB sa VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2pa sx sa VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2pb Q R sx VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2na Q sa VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2nb Q R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3pa sk1 Q VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3pb sa CK sk1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3nb sa CKB sk2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3na sk2 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends clk_gen_dffr
+
+* rising-edge flop, Q high while S (SB low)
+.subckt clk_gen_dffs D CK CKB S SB Q VDD VSS
+
+* master, open while CK is low
+xm1n D CKB ma VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p D CK ma VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2pa mx ma VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm2pb mb S mx VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm2na mb ma VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2nb mb S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3pa mk1 mb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3pb ma CKB mk1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3nb ma CK mk2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm3na mk2 mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave, open while CK is high
+xs1n mb CK sa VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1p mb CKB sa VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2pa Q sa VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2pb Q SB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2na Q sa sx VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xs2nb sx SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xs3pa sk1 Q VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3pb sa CK sk1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3nb sa CKB sk2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3na sk2 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends clk_gen_dffs

@@ -91,7 +91,12 @@ Clock generator from kit cells
    hvt PMOS, each multi-finger stage as one device with m and the seven
    flops on clki sharing one clock inverter, 326 devices in all. In a 400 ns
    run at tt every edge stayed within 50 ps of the kit version's (164 ps for
-   PDS), with the same edges of PH0 to PH4, CLK40, CLKO and FC.
+   PDS), with the same edges of PH0 to PH4, CLK40, CLKO and FC. In the CI run
+   of commit a08e9f5 a whole run took 57 to 72 minutes of transient against
+   96 to 111, tone_off 49 to 54 against 72 to 78, and the CI run 76 minutes
+   against 117. A Newton iteration of a whole run fell from about 27 to about
+   19 ms with eight runs sharing the machine, more than the device count alone
+   explains.
 
 Memory of parallel sign-off runs
    Each whole-circuit or tone run holds about 2.3 GB, most of it the kit's
@@ -143,7 +148,13 @@ Record starting inside the start-up
    signal, so it is the array's gain settling after the drivers start
    switching from the operating point. Later samples fit the DEM-off map to
    0.2 to 0.4 LSB rms where the output is flat. The record now starts at
-   750 ns, which costs 11% more run time.
+   750 ns, which costs 11% more run time. With the driver latches' delayed
+   feet (commit 976a6b8) we cut one whole run at each corner at earlier
+   starts (single-corner runs, extracted core). Against the record from
+   750 ns, one from 650 ns changes SNDR by +0.04 dB at tt, +0.07 dB at
+   ss_cold and -0.25 dB at ff_hot, and one from 550 ns by +0.12, -0.19 and
+   -0.53 dB. The output at ff_hot is still settling at 650 ns, so the record
+   stays at 750 ns until the bias settles faster.
 
 Element bits overwriting latch A at ss_cold
    The whole run at ss_cold gave 32.8 dB against 56.6 dB at tt (CI run of the
@@ -212,6 +223,18 @@ Slower data edges at tt after the foot change (open)
    12a56ce with them running. The correction DAC's latches decided right in
    all 168 cases checked in a second run, so the running ADC is the likely
    source. Its path into the output is not traced.
+
+tone_off at tt after the clock generator change (open)
+   With the clock generator written as transistors, the CI run of commit
+   a08e9f5 (extracted core) gave tone_off 53.2 dB SNDR and 63.5 dBc SFDR at
+   tt against 59.0 dB and 68.5 dBc in the CI run of 06a7fc5, and 53.7 and
+   58.2 dB at ss_cold and ff_hot against 50.9 and 55.9 dB. The whole run
+   rose at every corner (51.9, 49.3 and 58.6 dB against 51.5, 48.4 and
+   56.8 dB). In a run of the block alone at tt every edge of the new clock
+   generator lies within 50 ps of the old one's, and over the first 400 ns
+   of tone_off at tt the flat levels agree within 0.55 LSB. The loss at tt
+   spreads over the whole band rather than into a few harmonics. Its cause
+   is not traced.
 
 Port names that differ from a node only in case
    The first version of the delayed feet named the driver's new ports FA and

@@ -32,36 +32,38 @@ holds it simulates its extraction with parallel units merged. Every other block 
 the schematic, with junction areas and estimated wire loads. The specification's rows are
 judged by `signoff run` in CI at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 105 C, resistors and capacitors low). The tables
-below come from one run of `.ci/run` on a clean clone of commit 06a7fc5, named "CI run",
+below come from one run of `.ci/run` on a clean clone of commit a08e9f5, named "CI run",
 unless a row says otherwise (later commits change the documents and the pending list
 only). A dash marks a corner where the bench printed no figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 51.5 dB | 48.4 dB | 56.8 dB | whole |
-| SFDR, whole circuit | (printed) | 63.6 dBc | 57.3 dBc | 67.5 dBc | whole |
-| ADC SNDR from the decimated codes | (printed) | 30.6 dB | 38.0 dB | 13.3 dB | whole |
-| power: analog and driver supplies | at most 12 mW at tt | 4.36 mW | 3.66 mW | 5.22 mW | whole |
-| sfdr: DEM and MNC off, ADC off | at least 50 dBc, extracted core | 68.5 dBc | 60.7 dBc | 65.9 dBc | tone_off |
-| SNDR, DEM and MNC off, ADC off | (printed) | 59.0 dB | 50.9 dB | 55.9 dB | tone_off |
-| wake: PD release to 1 LSB | at most 1.0 us | 0.675 us | 0.625 us | 0.625 us | wake |
-| adc_start: both rings within 5% | at most 1.0 us | 0.199 us | 0.366 us | 0.198 us | adc_start |
-| pd_current (stretch), ff_hot | at most 2 uA | | | 4.13 uA | pd |
+| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 51.9 dB | 49.3 dB | 58.6 dB | whole |
+| SFDR, whole circuit | (printed) | 62.4 dBc | 60.0 dBc | 66.2 dBc | whole |
+| ADC SNDR from the decimated codes | (printed) | 31.2 dB | 36.8 dB | 10.5 dB | whole |
+| power: analog and driver supplies | at most 12 mW at tt | 4.35 mW | 3.65 mW | 5.20 mW | whole |
+| sfdr: DEM and MNC off, ADC off | at least 50 dBc, extracted core | 63.5 dBc | 62.4 dBc | 68.7 dBc | tone_off |
+| SNDR, DEM and MNC off, ADC off | (printed) | 53.2 dB | 53.7 dB | 58.2 dB | tone_off |
+| wake: PD release to 1 LSB | at most 1.0 us | 0.65 us | 0.65 us | 0.60 us | wake |
+| adc_start: both rings within 5% | at most 1.0 us | 0.201 us | 0.372 us | 0.183 us | adc_start |
+| pd_current (stretch), ff_hot | at most 2 uA | | | 4.12 uA | pd |
 | corr_dnl: worst of 30 mismatch samples | at most 0.5 LSB | 0.179 LSB | 0.194 LSB | 0.163 LSB | corr_dnl |
 | rtl_bench, rtl_reset | 0 failures, 0 unknown outputs | 0, 0 (4) | | | rtl |
 
 (4) `make rtl-check`.
 
-main_corners and main_typ are not met. At ss_cold latch A of the large elements used to
-pull both its sides down in some periods as PH1 rose, so sub-DAC A gave nothing for 2 to
-4 ns of its half (design notes, "Latch A collapsing at ss_cold"). Each latch's
-cross-coupled foot now comes on about 1 ns after its input tail, which took whole at
-ss_cold from 36.1 to 48.4 dB and tone_off from 35.4 to 50.9 dB, and met sfdr at every
-corner (against the CI run of commit 12a56ce). Against the same run, tone_off lost 1.6 dB
-at tt and ff_hot and whole 2.6 dB at tt, and the running ADC adds error of its own at tt
-(design notes, "Slower data edges at tt after the foot change"). Both are listed in
-`signoff/pending`. pd_current, 3.75 uA in an earlier single-corner run, is 4.13 uA and
-stays a missed stretch row; the cause of the rise is not traced.
+main_corners and main_typ are not met at tt and ss_cold, while whole at ff_hot gives 58.6
+dB. At ss_cold latch A of the large elements used to pull both its sides down in some
+periods as PH1 rose, so sub-DAC A gave nothing for 2 to 4 ns of its half (design notes,
+"Latch A collapsing at ss_cold"). Each latch's cross-coupled foot now comes on about 1 ns
+after its input tail, which took whole at ss_cold from 36.1 to 48.4 dB and met sfdr at
+every corner (CI runs of 12a56ce and 06a7fc5). Writing the clock generator as transistors
+(commit a08e9f5) moved its edges by less than 50 ps in a run of the block alone at tt, and
+took whole to 51.9, 49.3 and 58.6 dB, but tone_off at tt fell from 59.0 to 53.2 dB and its
+SFDR from 68.5 to 63.5 dBc, while tone_off rose by 2.8 and 2.3 dB at ss_cold and ff_hot.
+Neither the tone_off loss at tt nor the error that the running whole circuit adds at tt
+and ss_cold is traced; both are listed in `signoff/pending`. pd_current stays a missed
+stretch row at 4.12 uA, of which 3.9 uA flows from the driver supply.
 
 The project adds rows of its own. The launch rows come from a bench that sweeps the
 element bits' launch around latch A's evaluation window (PH1), and the ring rows from
@@ -69,8 +71,8 @@ vi_range, which sweeps the V/I over the corner's own output range.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| launch_hold: from CLK40's fall back to the nearest launch that overwrites latch A | at least 3 ns | 10.29 ns | 10.12 ns | 10.54 ns |
-| launch_setup: from CLK40's fall to the nearest launch that latch A misses | at least 3 ns | 14.71 ns | 14.88 ns | 14.98 ns |
+| launch_hold: from CLK40's fall back to the nearest launch that overwrites latch A | at least 3 ns | 10.29 ns | 10.10 ns | 10.04 ns |
+| launch_setup: from CLK40's fall to the nearest launch that latch A misses | at least 3 ns | 15.31 ns | 14.90 ns | 14.96 ns |
 | launch_nominal: wrong element states away from the swept launches | 0 | 0 | 0 | 0 |
 | ring_fmin: slowest ring over the output range | at least 40 MHz | 72.4 MHz | 75.7 MHz | 49.3 MHz |
 | ring_fmax: fastest ring over the output range | at most 160 MHz | 128.2 MHz | 135.9 MHz | 98.0 MHz |
@@ -141,8 +143,9 @@ corners/by_hand.toml) at corners that pair the process the other way round from 
 locked ones: ss at 1.62 V and 105 C (ss_hot), ff at 1.62 V and -40 C (ff_cold), and ss
 and ff at 1.8 V and 27 C with resistors and capacitors at the opposite extreme (ss_rlow,
 ff_rhigh). The core in these runs is the extracted one except in vi_range and rz_error.
-All of them predate commit 06a7fc5, which changed the driver latches' feet, except the
-rows marked (5), which are runs of that commit.
+Rows marked (6) are runs of commit a08e9f5, which wrote the clock generator as
+transistors. Cells marked (5) are runs of commit 06a7fc5, which changed the driver
+latches' feet, and every other row predates both.
 
 | Bench | Figure | ss_hot | ff_cold | ss_rlow | ff_rhigh |
 |---|---|---|---|---|---|
@@ -150,8 +153,8 @@ rows marked (5), which are runs of that commit.
 | cell_headroom (2) | cascode Vds, switch margin (V) | 0.236, 0.355 | 0.241, 0.412 | 0.374, 0.562 | 0.379, 0.416 |
 | corr_dnl (2) | LSB without mismatch (uA) | 0.446 | 0.516 | 0.467 | 0.489 |
 | core_dc (2) | element 0, four sources (uA) | 0.976 | 0.976 | 0.976 | 0.976 |
-| launch (5) | hold, setup (ns) | 10.16, 14.84 | 10.18, 14.70 | 10.42, 15.06 | 10.00, 15.00 |
-| wake (5) | PD release to 1 LSB (us) | 0.75 | not finished | 0.65 | 0.65 |
+| launch (6) | hold, setup (ns) | 10.12, 14.88 | 10.15, 14.85 | 10.49, 15.07 | 10.11, 14.89 |
+| wake (6) | PD release to 1 LSB (us) | 0.75 | 0.60 | 0.65 | 0.65 (5) |
 | adc_start | both rings within 5% (us) | 0.206 | 0.255 | 0.245 | 0.192 |
 | pd | supply current in PD (uA) | 0.23 | 0.48 | 0.55 | 0.74 |
 | vi_range (3) | ring frequency range (MHz) | 64.0 to 110.3 | 80.5 to 145.7 | 71.2 to 123.4 | 71.9 to 130.1 |
@@ -162,30 +165,34 @@ Runs marked (2) used the bias before its fast charge was reworked, (3) a V/I bia
 intermediate revision, and (4) the schematic core. Every block kept working at the
 crossed corners. Before the latch change, wake at ss_hot printed no figure, because the
 output kept single-period steps of 1.3 to 1.4 LSB to the end of its run; with it, wake
-settles in 0.75 us there. The wake run at ff_cold had not finished when this was
-written.
+settles in 0.75 us there. adc_start and pd were not run again after the clock generator
+was rewritten.
 
 ## CPU time
 
 The transient CPU time of each long run in the CI run, with eight runs sharing the eight
-cores (the core extracted, the record 750 ns of start-up and 128 periods):
+cores (the core extracted, the record 750 ns of start-up and 128 periods), against the CI
+run of commit 06a7fc5 before the clock generator was rewritten:
 
-| Run | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| whole | 96.9 min | 95.8 min | 110.8 min |
-| tone_off | 75.6 min | 72.1 min | 78.2 min |
-| launch | 19.2 min | 19.9 min | 19.5 min |
+| Run | tt | ss_cold | ff_hot | Before (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|
+| whole | 72.4 min | 57.5 min | 64.1 min | 96.9, 95.8, 110.8 min |
+| tone_off | 52.5 min | 48.9 min | 53.5 min | 75.6, 72.1, 78.2 min |
+| launch | 12.2 min | 11.7 min | 12.2 min | 19.2, 19.9, 19.5 min |
 
-Both stay far over their budgets of 40 and 35 CPU-min. Writing the ring and sampler sizes
-out saved the two minutes of netlist parsing of every run, and the clock source's 150 ps
-edges cut the time points by about a sixth, but a whole run at ss_cold still takes
-about 25,000 time points at 8 Newton iterations each. Looser vntol and abstol saved
-nothing in a 500 ns tone_off run, and ngspice's device bypass changed a 200 ns tone_off
-run's output by up to 82 mV, so it is not used. With three to five runs sharing the machine a Newton iteration
-of tone_off takes about 17 ms against 27 ms with eight runs sharing it. The short benches
-take about 15 to 25 CPU-min each (launch, wake, rz_error) or less. The CI run took 117
-minutes, over the planned 75 and close to the 120-minute limit; `.ci/run` prints every
-run's transient CPU time at its end.
+The whole CI run took 76 minutes against 117 before. The clock generator had been built
+from kit cells, whose netlists give every finger its own device, and it was 541 of the
+whole circuit's 3301 simulated devices. Written as transistors with one device a stage it
+is 326, and a Newton iteration of a whole run now takes about 19 ms with eight runs
+sharing the machine against about 27 ms. Whole and tone_off still miss their budgets of
+40 and 35 CPU-min. A whole run takes 23,000 to 28,000 time points at 7 to 9 Newton
+iterations each, and about 110 of the 153 time points of a period sit at the ten edges of
+the clock source, where ngspice cuts its step at each corner of the pulse. A smooth clock
+source without corners let the steps cross whole edges and gave wrong outputs (design
+notes), and an earlier record start costs SNDR at ff_hot, so neither is used. Looser
+vntol and abstol saved nothing in a 500 ns tone_off run, and ngspice's device bypass
+changed a 200 ns tone_off run's output by up to 82 mV, so it is not used. `.ci/run`
+prints every run's transient CPU time at its end.
 
 The whole list of what is not yet met or not yet built is `signoff/pending`, which CI
 prints.

@@ -234,7 +234,15 @@ tone_off at tt after the clock generator change (open)
    generator lies within 50 ps of the old one's, and over the first 400 ns
    of tone_off at tt the flat levels agree within 0.55 LSB. The loss at tt
    spreads over the whole band rather than into a few harmonics. Its cause
-   is not traced.
+   is not traced, but the error at tt depends strongly on the phase
+   buffers. In 1.2 us tone_off runs at tt (extracted core) the period means
+   left after a sine fit over 700 to 1175 ns were 0.47 LSB rms with the kit
+   cells, 0.49 LSB with the transistor version, 0.88 LSB with PH0 and PH1
+   output stages of m=12 in place of 8, and 0.19 LSB with no junction areas
+   on the phase buffers. Over the CI run's record the same fit, made over
+   each 19-period window, leaves 0.38 to 0.77 LSB rms, and the fitted
+   amplitude and offset wander by about 0.7 and 0.4 LSB from window to
+   window.
 
 Port names that differ from a node only in case
    The first version of the delayed feet named the driver's new ports FA and

@@ -76,7 +76,7 @@ xlogic lclk lclk40 rst_n pd dem_en mnc_en cal_en adapt_en
 + v(xdut.xclk.q0)=0 v(xdut.xclk.xff0.sa)={vdd} v(xdut.xclk.q1)=0 v(xdut.xclk.xff1.sa)={vdd}
 + v(xdut.xclk.q2)=0 v(xdut.xclk.xff2.sa)={vdd} v(xdut.xclk.q3)=0 v(xdut.xclk.xff3.sa)={vdd}
 + v(xdut.xclk.q4)=0 v(xdut.xclk.xff4.sa)={vdd}
-+ v(xdut.xclk.q3c)={vdd} v(xdut.xclk.xc3.sa)=0 v(xdut.xclk.xc3.mb)=0 v(xdut.xclk.xc3.ma)={vdd}
++ v(xdut.xclk.q3c)={vdd} v(xdut.xclk.xc3.xff.sa)=0 v(xdut.xclk.xc3.xff.mb)=0 v(xdut.xclk.xc3.xff.ma)={vdd}
 
 .model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/zinmnc_cosim_tone.vvp"] delay=100p
 

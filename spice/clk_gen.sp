@@ -26,14 +26,8 @@ xsync1 VSS clki ckb PD pd_n sync1 VDDDRV VSS clk_gen_dffs
 xsync2 sync1 clki ckb PD pd_n pds_int VDDDRV VSS clk_gen_dffs
 xpdsbp pdsb_int pds_int VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdsbn pdsb_int pds_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdsip pds_m pds_int VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdsin pds_m pds_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xpdsop PDS pds_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdson PDS pds_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xpdsbbip pdsb_m pdsb_int VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdsbbin pdsb_m pdsb_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xpdsbbop PDSB pdsb_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdsbbon PDSB pdsb_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xpds pds_int PDS VDDDRV VSS clk_gen_bufd4
+xpdsbb pdsb_int PDSB VDDDRV VSS clk_gen_bufd4
 
 * one-hot phase ring
 * The first stage takes the NOR of the first four, so any state, 00000 or 11000 included,
@@ -54,26 +48,11 @@ xff4 q3 clki ckb pds_int pdsb_int q4 VDDDRV VSS clk_gen_dffr
 
 * phase drivers
 * PH0 and PH1 each fan out to 34 drivers along the array, so they get the larger buffers.
-xph0ip ph0_m q0 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph0in ph0_m q0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xph0op PH0 ph0_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph0on PH0 ph0_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xph1ip ph1_m q1 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph1in ph1_m q1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xph1op PH1 ph1_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph1on PH1 ph1_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xph2ip ph2_m q2 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph2in ph2_m q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xph2op PH2 ph2_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph2on PH2 ph2_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xph3ip ph3_m q3 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph3in ph3_m q3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xph3op PH3 ph3_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph3on PH3 ph3_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xph4ip ph4_m q4 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph4in ph4_m q4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xph4op PH4 ph4_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xph4on PH4 ph4_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph0 q0 PH0 VDDDRV VSS clk_gen_buf8
+xph1 q1 PH1 VDDDRV VSS clk_gen_buf8
+xph2 q2 PH2 VDDDRV VSS clk_gen_buf4
+xph3 q3 PH3 VDDDRV VSS clk_gen_buf4
+xph4 q4 PH4 VDDDRV VSS clk_gen_buf4
 
 * CLK40 over PH2 and PH3
 xorpa orx q2 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -82,10 +61,7 @@ xorna or_n q2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xornb or_n q3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xorp clk40_int or_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xorn clk40_int or_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xc40ip c40_m clk40_int VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc40in c40_m clk40_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc40op CLK40 c40_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc40on CLK40 c40_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc40 clk40_int CLK40 VDDDRV VSS clk_gen_buf8
 
 * gated sampler and logic clock
 * The enable latch is open while clki is low, so the gate can only change between pulses.
@@ -103,48 +79,26 @@ xgcna gclk_n clki gcx VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1
 xgcnb gcx en VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xgclkp clkg gclk_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgclkn clkg gclk_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xclkoip clko_m clkg VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclkoin clko_m clkg VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclkoop CLKO clko_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclkoon CLKO clko_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclko clkg CLKO VDDDRV VSS clk_gen_buf4
 
 * fast-charge window
 * A ripple count of eight CLK40 periods (200 ns). The count stops itself by gating its own clock,
 * and the gate can only shorten a high pulse, so no extra edge reaches the counter.
-xq3cnp q3c_n q3c VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xq3cnn q3c_n q3c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xccpa cclk_n clk40_int VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xccpb cclk_n q3c_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xccna cclk_n clk40_int ccx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xccnb ccx q3c_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcclkp cclk cclk_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcclkn cclk cclk_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xc0kp c0kb cclk VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xc0kn c0kb cclk VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc0 q0c_n cclk c0kb pds_int pdsb_int q0c VDDDRV VSS clk_gen_dffr
-xc0qp q0c_n q0c VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc0qn q0c_n q0c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1kp c1kb q0c_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xc1kn c1kb q0c_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1 q1c_n q0c_n c1kb pds_int pdsb_int q1c VDDDRV VSS clk_gen_dffr
-xc1qp q1c_n q1c VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc1qn q1c_n q1c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2kp c2kb q1c_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xc2kn c2kb q1c_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2 q2c_n q1c_n c2kb pds_int pdsb_int q2c VDDDRV VSS clk_gen_dffr
-xc2qp q2c_n q2c VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc2qn q2c_n q2c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3kp c3kb q2c_n VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xc3kn c3kb q2c_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3 q3c_n q2c_n c3kb pds_int pdsb_int q3c VDDDRV VSS clk_gen_dffr
+xc0 cclk pds_int pdsb_int q0c q0c_n VDDDRV VSS clk_gen_count
+xc1 q0c_n pds_int pdsb_int q1c q1c_n VDDDRV VSS clk_gen_count
+xc2 q1c_n pds_int pdsb_int q2c q2c_n VDDDRV VSS clk_gen_count
+xc3 q2c_n pds_int pdsb_int q3c q3c_n VDDDRV VSS clk_gen_count
 xfcpa fcx pds_int VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfcpb fc_int q3c fcx VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfcna fc_int pds_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xfcnb fc_int q3c VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xfcip fc_m fc_int VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfcin fc_m fc_int VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xfcop FC fc_m VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfcon FC fc_m VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xfc fc_int FC VDDDRV VSS clk_gen_bufd4
 
 * estimated wire loads
 * The phase lines run the length of the array (about 400 um of met2 each).
@@ -212,3 +166,36 @@ xs3pb sa CK sk1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.121
 xs3nb sa CKB sk2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs3na sk2 Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends clk_gen_dffs
+
+* clkbuf_8 widths
+.subckt clk_gen_buf8 A Y VDD VSS
+xip m A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin m A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xop Y m VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon Y m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends clk_gen_buf8
+
+* clkbuf_4 widths
+.subckt clk_gen_buf4 A Y VDD VSS
+xip m A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin m A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xop Y m VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon Y m VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends clk_gen_buf4
+
+* buf_4 widths
+.subckt clk_gen_bufd4 A Y VDD VSS
+xip m A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin m A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xop Y m VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon Y m VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+.ends clk_gen_bufd4
+
+* ripple-count stage, toggling on the rising CK
+.subckt clk_gen_count CK R RB Q QN VDD VSS
+xckp ckb CK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xckn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xff QN CK ckb R RB Q VDD VSS clk_gen_dffr
+xqp QN Q VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqn QN Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends clk_gen_count

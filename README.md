@@ -33,8 +33,9 @@ the schematic, with junction areas and estimated wire loads. The specification's
 judged by `signoff run` in CI at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (1.98 V, 105 C, resistors and capacitors low). The tables
 below come from one run of `.ci/run` on a clean clone of commit a08e9f5, named "CI run",
-unless a row says otherwise (later commits change the documents and the pending list
-only). A dash marks a corner where the bench printed no figure.
+unless a row says otherwise. Later commits change the documents and the pending list, and
+one folds the clock generator's repeated buffers and count stages into subcircuits with
+the same devices (the block alone gives the same waveforms). A dash marks a corner where the bench printed no figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -192,7 +193,9 @@ source without corners let the steps cross whole edges and gave wrong outputs (d
 notes), and an earlier record start costs SNDR at ff_hot, so neither is used. Looser
 vntol and abstol saved nothing in a 500 ns tone_off run, and ngspice's device bypass
 changed a 200 ns tone_off run's output by up to 82 mV, so it is not used. `.ci/run`
-prints every run's transient CPU time at its end.
+prints every run's transient CPU time at its end. The wake and adc_start decks print none;
+from their files' times each wake run took 14 to 15 minutes and each adc_start run 6 to 7
+minutes on one thread, against budgets of 5 CPU-min each.
 
 The whole list of what is not yet met or not yet built is `signoff/pending`, which CI
 prints.

@@ -52,6 +52,45 @@ wake: pex
 mismatch:
 	$(SIGNOFF) sim $(CONFIG) corr_dnl --out $(BUILD)/mismatch
 
+# loop model, built by Verilator around the engine's own RTL
+VERILATOR ?= verilator
+MODEL_DIR := $(BUILD)/model
+MODEL_SV := model/zinmnc_model.sv model/zinmnc_analog.sv
+MODEL_FLAGS := --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style --top-module zinmnc_model \
+  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O0"
+MNC_CONFIG ?= corners/by_hand.toml
+
+# The model's foreground takes 2^-15 for 65536 samples and then 2^-18, which settle within
+# its run. The S1 run adapts in the background from zero coefficients at 2^-16.
+MODEL_GAINS := +define+MODEL_CAL_COARSE_SHIFT=15 +define+MODEL_CAL_COARSE_SAMPLES=65536 +define+MODEL_CAL_SHIFT=18
+S1_ADAPT_SHIFT := 16
+
+.PHONY: model mnc
+
+model: $(MODEL_DIR)/zinmnc_model $(MODEL_DIR)/zinmnc_model_s1 $(MODEL_DIR)/zinmnc_model_tone
+
+$(MODEL_DIR)/zinmnc_model: $(MODEL_SV) $(RTL)
+	@mkdir -p $(@D)
+	$(VERILATOR) $(MODEL_FLAGS) $(MODEL_GAINS) -Mdir $(@D)/obj_main \
+	  -o zinmnc_model $(MODEL_SV) $(RTL) > $(@D)/main_build.log 2>&1 || { tail -20 $(@D)/main_build.log; exit 1; }
+	cp $(@D)/obj_main/zinmnc_model $@
+
+$(MODEL_DIR)/zinmnc_model_s1: $(MODEL_SV) $(RTL)
+	@mkdir -p $(@D)
+	$(VERILATOR) $(MODEL_FLAGS) $(MODEL_GAINS) +define+MODEL_ADAPT_SHIFT=$(S1_ADAPT_SHIFT) \
+	  -Mdir $(@D)/obj_s1 -o zinmnc_model_s1 $(MODEL_SV) $(RTL) > $(@D)/s1_build.log 2>&1 || { tail -20 $(@D)/s1_build.log; exit 1; }
+	cp $(@D)/obj_s1/zinmnc_model_s1 $@
+
+# The agreement run takes the tone benches' own wrapper and data source.
+$(MODEL_DIR)/zinmnc_model_tone: $(MODEL_SV) $(RTL) benches/zinmnc_cosim.sv
+	@mkdir -p $(@D)
+	$(VERILATOR) $(MODEL_FLAGS) -GTONE_SOURCE=1 -Mdir $(@D)/obj_tone -o zinmnc_model_tone \
+	  $(MODEL_SV) $(RTL) benches/zinmnc_cosim.sv > $(@D)/tone_build.log 2>&1 || { tail -20 $(@D)/tone_build.log; exit 1; }
+	cp $(@D)/obj_tone/zinmnc_model_tone $@
+
+mnc: model pex
+	$(SIGNOFF) sim $(MNC_CONFIG) mnc --corner tt,ss_cold,ff_hot --out $(BUILD)/mnc
+
 # main current-source core: drawn, checked, extracted and merged
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -85,6 +124,34 @@ rz-error: pex
 
 signoff: rtl pex
 	$(SIGNOFF) run $(CONFIG)
+
+# MNC engine through the stock OpenROAD flow
+FLOW_WORK := $(BUILD)/flow/work
+
+.PHONY: flow
+flow:
+	$(PYTHON) scripts/flow_run.py --work $(FLOW_WORK)
+	$(PYTHON) scripts/flow_report.py $(FLOW_WORK)
+
+# datasheet from the figures of one sign-off run, named by RUN
+# MODEL=0 leaves out the loop model's plots, and the datasheet then says so.
+SPEC_DIR ?= $(BUILD)/signoff/zinmnc/spec
+MNC_RUN ?= $(SPEC_DIR)/mnc/tt_sample_1
+MODEL ?= 1
+RUN ?=
+
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN)" || { echo 'name the run, as in make datasheet RUN="CI run of <commit>"'; exit 1; }
+	$(PYTHON) scripts/plots.py spectrum --waveform $(SPEC_DIR)/whole/tt/vout.txt --out doc/img/spectrum_tt.png
+	$(PYTHON) scripts/plots.py wake --waveform $(SPEC_DIR)/wake/tt/wake.txt --out doc/img/wake_tt.png
+ifeq ($(MODEL),1)
+	$(PYTHON) scripts/plots.py model-spectrum --off $(MNC_RUN)/off.vout.txt --on $(MNC_RUN)/on.vout.txt \
+	  --out doc/img/mnc_spectrum.png
+	$(PYTHON) scripts/plots.py convergence --plan $(MNC_RUN)/plan.txt --out doc/img/mnc_convergence.png
+endif
+	$(PYTHON) scripts/datasheet.py --values $(SPEC_DIR)/values.csv --table $(SPEC_DIR)/table.md --run "$(RUN)" \
+	  $(if $(filter 1,$(MODEL)),--model)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,19 +1,19 @@
-// Random bits for the DEM switching blocks
+// Random bits from a 31-bit LFSR
 //
-// A 31-bit LFSR (x^31 + x^28 + 1) is stepped BITS times in every clock, so
-// each switching block gets a fresh bit per sample.
+// The LFSR (x^31 + x^28 + 1) is stepped BITS times in every clock, so every
+// output bit is fresh at each edge.
 module mnc_lfsr #(
   parameter int BITS = 27,
   parameter logic [30:0] SEED = 31'h2B5C_91E7
 ) (
   input  logic            clk,
   input  logic            rst_n,
-  output logic [BITS-1:0] random
+  output logic [BITS-1:0] random,
+  output logic [BITS-1:0] random_next
 );
 
   logic [30:0] state;
   logic [30:0] state_next;
-  logic [BITS-1:0] random_next;
 
   always_comb begin
     logic feedback;

@@ -1,7 +1,8 @@
 // Ring phase differences and the fine-rate residue r5
 //
 // Each ring's phase is first-differenced mod 30 across the five samples of
-// a group and the last sample of the group before. Ring A is fed from OUTP,
+// a group and the last sample of the group before. Phase 2k of the group is
+// ring A in sample k and phase 2k+1 ring B. Ring A is fed from OUTP,
 // so r5 = dA - dB falls when the output rises. This is the one place where
 // the loop sign is set.
 module mnc_residue #(
@@ -10,22 +11,14 @@ module mnc_residue #(
 ) (
   input  logic                          clk,
   input  logic                          rst_n,
-  input  logic [SAMPLES*2*STAGES-1:0]   group,
+  input  logic [SAMPLES*2*5-1:0]        phase,
   output logic [SAMPLES*6-1:0]          r5
 );
 
   localparam int STEPS = 2 * STAGES;
 
-  logic [SAMPLES*2*5-1:0] phase;
   logic [2*5-1:0]         last_phase;
   logic [SAMPLES*6-1:0]   r5_next;
-
-  for (genvar i = 0; i < 2 * SAMPLES; i++) begin : g_phase
-    mnc_phase #(.STAGES(STAGES)) u_phase (
-      .bits  (group[i*STAGES +: STAGES]),
-      .phase (phase[i*5 +: 5])
-    );
-  end
 
   always_comb begin
     logic [4:0] previous_a;

@@ -6,10 +6,13 @@ module mnc_sync #(
   input  logic             clk,
   input  logic             rst_n,
   input  logic [WIDTH-1:0] async_in,
-  output logic [WIDTH-1:0] sync_out
+  output logic [WIDTH-1:0] sync_out,
+  output logic [WIDTH-1:0] sync_next
 );
 
   logic [WIDTH-1:0] meta;
+
+  assign sync_next = meta;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

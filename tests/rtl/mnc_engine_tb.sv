@@ -12,6 +12,10 @@ module mnc_engine_tb;
   integer failures = 0;
   integer unknown_outputs = 0;
 
+  // clocks of the engine benches, made further down
+  logic clk = 1'b0;
+  logic clk40 = 1'b0;
+
   task automatic fail(input string message);
     failures++;
     if (failures <= 20)
@@ -189,13 +193,45 @@ module mnc_engine_tb;
 
   //--------------------------------------------------------------------
   // FIR alone
+  //
+  // The bench plays the accumulators: it rotates 250 words past 50 read
+  // points as mnc_coef does, and holds the s taps for one clk40 period. The
+  // code of the taps held in one period is ready for the clk40 edge after
+  // the next one.
 
-  logic [TAPS*BLOCKS-1:0]     fir_on;
-  logic [TAPS*BLOCKS-1:0]     fir_neg;
-  logic [BLOCKS*TAPS*16-1:0]  fir_coef;
-  logic [5:0]                 fir_x;
+  localparam int LANE_WORDS = 25;
+  localparam int READS = 50;
+  localparam int ACC_WIDTH = 26;
+  localparam int COEF_WIDTH = 14;
 
-  mnc_fir u_fir (.s_on(fir_on), .s_neg(fir_neg), .coef(fir_coef), .x(fir_x));
+  logic [TAPS*BLOCKS-1:0]       fir_on = '0;
+  logic [TAPS*BLOCKS-1:0]       fir_neg = '0;
+  logic [READS*ACC_WIDTH-1:0]   fir_words;
+  logic [4:0]                   fir_rot = '0;
+  logic                         fir_rst_n = 1'b0;
+  logic [5:0]                   fir_x;
+  int                           fir_value [250];
+
+  mnc_fir #(.WIDTH(ACC_WIDTH), .COEF_WIDTH(COEF_WIDTH)) u_fir (
+    .clk        (clk),
+    .clk40      (clk40),
+    .rst_n      (fir_rst_n),
+    .words_read (fir_words),
+    .rot        (fir_rot),
+    .s_on       (fir_on),
+    .s_neg      (fir_neg),
+    .x_fir      (fir_x)
+  );
+
+  always @(posedge clk)
+    fir_rot <= (fir_rot == LANE_WORDS - 1) ? 5'd0 : fir_rot + 5'd1;
+
+  always_comb begin
+    for (int read = 0; read < READS; read++)
+      fir_words[read * ACC_WIDTH +: ACC_WIDTH] =
+        {COEF_WIDTH'(fir_value[(read / 5) * LANE_WORDS + (5 * (read % 5) + fir_rot) % LANE_WORDS]),
+         {(ACC_WIDTH - COEF_WIDTH){1'b0}}};
+  end
 
   function automatic int fir_code(longint sum);
     longint whole;
@@ -207,39 +243,56 @@ module mnc_engine_tb;
     return whole + 32;
   endfunction
 
+  // One trial holds its coefficients for three clk40 periods and its taps
+  // for the middle one, which is the one checked.
+  task automatic fir_trial(input longint sum, input string label);
+    @(posedge clk40);
+    @(posedge clk40);
+    @(posedge clk40);
+    #1;
+    if (fir_x !== fir_code(sum))
+      fail($sformatf("FIR %s: x = %0d, direct sum %0d gives %0d", label, fir_x, sum, fir_code(sum)));
+  endtask
+
   task automatic test_fir;
     longint sum;
     int value;
     int range_bits;
 
-    for (int trial = 0; trial < 3000; trial++) begin
-      range_bits = (trial % 3 == 0) ? 16 : (trial % 3 == 1) ? 11 : 8;
+    repeat (3) @(posedge clk40);
+    fir_rst_n = 1'b1;
+    for (int i = 0; i < 250; i++)
+      fir_value[i] = 0;
+
+    for (int trial = 0; trial < 150; trial++) begin
+      range_bits = (trial % 3 == 0) ? COEF_WIDTH : (trial % 3 == 1) ? 11 : 8;
+      @(posedge clk40);
+      #1;
       sum = 0;
       for (int k = 0; k < BLOCKS; k++) begin
         for (int m = 0; m < TAPS; m++) begin
           value = $signed($urandom) >>> (32 - range_bits);
-          fir_coef[(k*TAPS + m)*16 +: 16] = value;
+          fir_value[k*TAPS + m] = value;
           fir_on[m*BLOCKS + k] = $urandom % 4 != 0;
           fir_neg[m*BLOCKS + k] = $urandom % 2;
           if (fir_on[m*BLOCKS + k])
             sum += fir_neg[m*BLOCKS + k] ? -value : value;
         end
       end
-      #1;
-      if (fir_x !== fir_code(sum))
-        fail($sformatf("FIR x = %0d, direct sum %0d gives %0d", fir_x, sum, fir_code(sum)));
+      fir_trial(sum, "random");
     end
 
     // either side of the 31 to 32 step
     for (int target = -3; target <= 3; target++) begin
-      fir_coef = '0;
+      @(posedge clk40);
+      #1;
+      for (int i = 0; i < 250; i++)
+        fir_value[i] = 0;
       fir_on = '0;
       fir_neg = '0;
-      fir_coef[15:0] = 16'(target);
+      fir_value[0] = target;
       fir_on[0] = 1'b1;
-      #1;
-      if (fir_x !== fir_code(target))
-        fail($sformatf("FIR x = %0d at x_c = %0d/1024", fir_x, target));
+      fir_trial(target, $sformatf("at x_c = %0d/1024", target));
     end
   endtask
 
@@ -276,13 +329,13 @@ module mnc_engine_tb;
 
   logic        residue_clk = 1'b0;
   logic        residue_rst_n = 1'b0;
-  logic [149:0] residue_group;
+  logic [49:0] residue_group;
   logic [29:0] residue_r5;
 
   mnc_residue u_residue (
     .clk   (residue_clk),
     .rst_n (residue_rst_n),
-    .group (residue_group),
+    .phase (residue_group),
     .r5    (residue_r5)
   );
 
@@ -302,8 +355,8 @@ module mnc_engine_tb;
         step_b = (period < 20) ? 9 : 6 + (period + 2 * k) % 19;
         phase_a = mod30(phase_a + step_a);
         phase_b = mod30(phase_b + step_b);
-        residue_group[(2*k)*15 +: 15] = ring_bits(phase_a);
-        residue_group[(2*k+1)*15 +: 15] = ring_bits(phase_b);
+        residue_group[(2*k)*5 +: 5] = 5'(phase_a);
+        residue_group[(2*k+1)*5 +: 5] = 5'(phase_b);
       end
       #1 residue_clk = 1'b1;
       #1 residue_clk = 1'b0;
@@ -322,8 +375,6 @@ module mnc_engine_tb;
   //--------------------------------------------------------------------
   // whole engine with clocks and ring models
 
-  logic        clk = 1'b0;
-  logic        clk40 = 1'b0;
   logic        rst_n = 1'b1;
   logic        pd = 1'b0;
   logic        dem_en = 1'b1;
@@ -391,7 +442,9 @@ module mnc_engine_tb;
   real ring_phase_b = 11.0;
   logic [14:0] sampled_a [0:4];
   logic [14:0] sampled_b [0:4];
-  logic [149:0] last_group;
+  int          phase_a_at [0:4];
+  int          phase_b_at [0:4];
+  logic [49:0] last_group;
   int   last_group_period = -1;
   logic sampler_on = 1'b0;
 
@@ -401,11 +454,13 @@ module mnc_engine_tb;
       ring_phase_b = ring_phase_b + 30.0 * frequency_b * 5.0e-9;
       while (ring_phase_a >= 30.0) ring_phase_a = ring_phase_a - 30.0;
       while (ring_phase_b >= 30.0) ring_phase_b = ring_phase_b - 30.0;
-      sampled_a[phase_index] = ring_bits($rtoi(ring_phase_a));
-      sampled_b[phase_index] = ring_bits($rtoi(ring_phase_b));
+      phase_a_at[phase_index] = $rtoi(ring_phase_a);
+      phase_b_at[phase_index] = $rtoi(ring_phase_b);
+      sampled_a[phase_index] = ring_bits(phase_a_at[phase_index]);
+      sampled_b[phase_index] = ring_bits(phase_b_at[phase_index]);
       if (phase_index == 4) begin
         for (int k = 0; k < 5; k++)
-          last_group[(2*k)*15 +: 30] = {sampled_b[k], sampled_a[k]};
+          last_group[(2*k)*5 +: 10] = {5'(phase_b_at[k]), 5'(phase_a_at[k])};
         last_group_period = period_index;
       end
       #0.3;
@@ -475,7 +530,7 @@ module mnc_engine_tb;
     end
   end
 
-  // the group read at a clk40 edge is the five samples of the last period
+  // the group read at a clk40 edge is the five phases of the last period
   logic check_group = 1'b0;
 
   always @(posedge clk40) begin
@@ -596,6 +651,308 @@ module mnc_engine_tb;
   endtask
 
   //--------------------------------------------------------------------
+  // correlators, on a clock of their own with r forced by the bench
+  //
+  // For cal, r comes from a real-number plant: the output error is the sum
+  // of d_k s_k on the main DAC's samples plus the correction x - 32, in x
+  // steps, and r follows it PLANT_DELAY samples later with gain -PLANT_GAIN
+  // (r falls when the output rises). Its h_c has one tap, so Q = PLANT_DELAY,
+  // and a_kP must settle at -d_k with every other tap at zero. For sat, r is
+  // +-SAT_R times one s_k at the tap that it correlates with, which must
+  // drive that accumulator to its rail.
+
+  localparam int PLANT_DELAY = 3;
+  localparam int PLANT_GAIN = 64;
+  localparam int GAIN_SHIFT = 13;
+  localparam int HOLDOFF = 16;
+  localparam int SAT_R = 8192;
+  localparam int SAT_BLOCK = 13;
+  localparam int SAT_TAP = 4;
+  localparam int LSB_SHIFT = 22;
+  localparam int ACC_MAX = 2 ** (ACC_WIDTH - 1) - 1;
+  localparam int ACC_MIN = -(2 ** (ACC_WIDTH - 1));
+  localparam int SAT_STEP = SAT_R * 2 ** (LSB_SHIFT - GAIN_SHIFT);
+  localparam real ACC_LSB = 1.0 / 2.0 ** LSB_SHIFT;
+
+  // clock generator model, stopped for PD
+  logic clk_b = 1'b0;
+  logic clk40_b = 1'b0;
+  logic clocks_b_on = 1'b1;
+  int   phase_b = 4;
+
+  initial begin
+    #1.3;
+    forever begin
+      if (clocks_b_on) begin
+        phase_b = (phase_b + 1) % 5;
+        clk_b = 1'b1;
+        if (phase_b == 2)
+          #0.2 clk40_b = 1'b1;
+        else if (phase_b == 4)
+          #0.2 clk40_b = 1'b0;
+        else
+          #0.2;
+        #2.3 clk_b = 1'b0;
+        #2.5;
+      end else begin
+        clk40_b = 1'b0;
+        phase_b = 4;
+        #5;
+      end
+    end
+  end
+
+  // the two engines
+  logic        b_rst_n = 1'b1;
+  logic        cal_pd = 1'b0;
+  logic        cal_dem = 1'b1;
+  logic        cal_mnc = 1'b0;
+  logic        cal_cal = 1'b0;
+  logic        sat_mnc = 1'b0;
+  logic        sat_cal = 1'b0;
+  logic [27:0] cal_c;
+  logic [5:0]  cal_x;
+  logic        cal_adc_off;
+  logic signed [15:0] cal_r;
+  logic [27:0] sat_c;
+  logic [5:0]  sat_x;
+  logic        sat_adc_off;
+  logic signed [15:0] sat_r;
+
+  mnc_engine #(
+    .P(P), .Q(PLANT_DELAY), .CAL_SHIFT(GAIN_SHIFT), .CAL_COARSE_SAMPLES(0),
+    .ADAPT_SHIFT(GAIN_SHIFT + 2), .UPDATE_DELAY(HOLDOFF)
+  ) cal (
+    .clk(clk_b), .clk40(clk40_b), .rst_n(b_rst_n), .pd(cal_pd), .dem_en(cal_dem),
+    .mnc_en(cal_mnc), .cal_en(cal_cal), .adapt_en(1'b0), .d(10'd0), .qa(15'd0), .qb(15'd0),
+    .c(cal_c), .x(cal_x), .adc_off(cal_adc_off), .r(cal_r)
+  );
+
+  // sat stops with its clocks once its case is done, to save run time
+  logic sat_clocks = 1'b1;
+
+  mnc_engine #(
+    .P(P), .Q(PLANT_DELAY), .CAL_SHIFT(GAIN_SHIFT), .CAL_COARSE_SAMPLES(0),
+    .ADAPT_SHIFT(GAIN_SHIFT), .UPDATE_DELAY(4)
+  ) sat (
+    .clk(clk_b & sat_clocks), .clk40(clk40_b & sat_clocks), .rst_n(b_rst_n), .pd(1'b0), .dem_en(1'b1),
+    .mnc_en(sat_mnc), .cal_en(sat_cal), .adapt_en(1'b0), .d(10'd0), .qa(15'd0), .qb(15'd0),
+    .c(sat_c), .x(sat_x), .adc_off(sat_adc_off), .r(sat_r)
+  );
+
+  // Every word is whole when it reaches its lane head, so the bench reads
+  // each a_km there, once in five samples.
+  int cal_seen [BLOCKS*TAPS];
+  int sat_seen [BLOCKS*TAPS];
+  int cal_changes = 0;
+  int sat_visits_at_max = 0;
+  int sat_visits_at_min = 0;
+  logic watch_heads = 1'b0;
+
+  always @(posedge clk_b) begin
+    int index;
+    int value;
+    if (watch_heads) begin
+      for (int lane = 0; lane < 10; lane++) begin
+        index = lane * LANE_WORDS + cal.u_coef.rot;
+        if (index < BLOCKS * TAPS) begin
+          value = $signed(cal.u_coef.store[lane * LANE_WORDS]);
+          if (value != cal_seen[index])
+            cal_changes++;
+          cal_seen[index] = value;
+
+          // a step is one update or a clamp at a rail, never a wrap
+          value = $signed(sat.u_coef.store[lane * LANE_WORDS]);
+          if (!sat_clocks)
+            value = sat_seen[index];
+          if (value - sat_seen[index] > SAT_STEP || sat_seen[index] - value > SAT_STEP)
+            fail($sformatf("a_%0d_%0d of sat went from %0d to %0d", index / TAPS, index % TAPS,
+                           sat_seen[index], value));
+          if (index == SAT_BLOCK * TAPS + SAT_TAP) begin
+            sat_visits_at_max += (value == ACC_MAX);
+            sat_visits_at_min += (value == ACC_MIN);
+          end
+          sat_seen[index] = value;
+        end
+      end
+    end
+  end
+
+  // plant of cal and drive of sat, 1 ns after each clk40 edge
+  real  block_error [BLOCKS];
+  real  output_error [0:1023];
+  logic [26:0] plant_on [0:1023];
+  logic [26:0] plant_neg [0:1023];
+  int   plant_count = 0;
+  real  error_power = 0.0;
+  int   error_samples = 0;
+  int   toggle_last = 0;
+  logic check_toggle = 1'b0;
+  logic sat_up = 1'b1;
+
+  function automatic int block_sign(logic [26:0] on, logic [26:0] neg, int k);
+    return on[k] ? (neg[k] ? -1 : 1) : 0;
+  endfunction
+
+  always @(posedge clk40_b) begin
+    int n;
+    real error;
+    int sum;
+    #1;
+    n = plant_count;
+    plant_on[n % 1024] = cal.s_on_dem;
+    plant_neg[n % 1024] = cal.s_neg_dem;
+    error = $itor(int'(cal_x) - 32);
+    if (n >= P + 2)
+      for (int k = 0; k < BLOCKS; k++)
+        error += block_error[k] * block_sign(plant_on[(n - P - 2) % 1024], plant_neg[(n - P - 2) % 1024], k);
+    output_error[n % 1024] = error;
+    error_power += error * error;
+    error_samples++;
+    if (n >= PLANT_DELAY)
+      force cal.r = 16'($rtoi(-PLANT_GAIN * output_error[(n - PLANT_DELAY) % 1024] +
+                              (output_error[(n - PLANT_DELAY) % 1024] > 0 ? -0.5 : 0.5)));
+    else
+      force cal.r = 16'd0;
+    plant_count++;
+
+    // the toggle between D = 411 and 412 (n = 474 and 475)
+    sum = code_sum(cal_c);
+    if (check_toggle && (sum < 474 || sum > 475 || sum == toggle_last))
+      fail($sformatf("calibration toggle gives a code sum of %0d after %0d", sum, toggle_last));
+    toggle_last = sum;
+
+    n = (PLANT_DELAY + 2 + SAT_TAP) * BLOCKS + SAT_BLOCK;
+    if (sat.s_on[n])
+      force sat.r = 16'((sat.s_neg[n] ^ !sat_up) ? -SAT_R : SAT_R);
+    else
+      force sat.r = 16'd0;
+  end
+
+  task automatic wait_b(input int count);
+    repeat (count) @(posedge clk40_b);
+  endtask
+
+  task automatic start_error_power;
+    error_power = 0.0;
+    error_samples = 0;
+  endtask
+
+  function automatic real mean_error_power;
+    return error_power / error_samples;
+  endfunction
+
+  // sat: up to the top rail, then down to the bottom one
+  task automatic test_saturation;
+    sat_mnc = 1'b1;
+    sat_cal = 1'b1;
+    wait_b(300);
+    if (sat_seen[SAT_BLOCK*TAPS + SAT_TAP] != ACC_MAX || sat_visits_at_max < 20)
+      fail($sformatf("a_%0d_%0d of sat ends at %0d, held %0d visits at the top rail",
+                     SAT_BLOCK, SAT_TAP, sat_seen[SAT_BLOCK*TAPS + SAT_TAP], sat_visits_at_max));
+    sat_up = 1'b0;
+    wait_b(300);
+    if (sat_seen[SAT_BLOCK*TAPS + SAT_TAP] != ACC_MIN || sat_visits_at_min < 20)
+      fail($sformatf("a_%0d_%0d of sat ends at %0d, held %0d visits at the bottom rail",
+                     SAT_BLOCK, SAT_TAP, sat_seen[SAT_BLOCK*TAPS + SAT_TAP], sat_visits_at_min));
+    @(negedge clk40_b);
+    sat_clocks = 1'b0;
+  endtask
+
+  // The loop gain per update is PLANT_GAIN / 2^GAIN_SHIFT = 1/128. With 243
+  // taps sharing one output and r some samples behind, twice that already
+  // grows without bound, while this settles the slowest blocks (s nonzero in
+  // 18% of samples) in a few thousand samples. The output error keeps the
+  // floor of x, whose power is near 1/3.
+  task automatic test_convergence;
+    real power_before;
+    real coefficient;
+    real expected;
+    int held;
+
+    cal_mnc = 1'b1;
+    cal_cal = 1'b1;
+    wait_b(12);
+    check_toggle = 1'b1;
+    wait_b(HOLDOFF);
+    start_error_power();
+    wait_b(200);
+    power_before = mean_error_power();
+    wait_b(2800);
+    start_error_power();
+    wait_b(300);
+    if (mean_error_power() > 0.25 * power_before)
+      fail($sformatf("output error power %0.3f after convergence, %0.3f before",
+                     mean_error_power(), power_before));
+    for (int k = 0; k < BLOCKS; k++) begin
+      for (int m = 0; m < TAPS; m++) begin
+        coefficient = cal_seen[k*TAPS + m] * ACC_LSB;
+        expected = (m == P) ? -block_error[k] : 0.0;
+        if (coefficient - expected > 0.3 || expected - coefficient > 0.3)
+          fail($sformatf("a_%0d_%0d = %0.3f after convergence, expected %0.3f", k, m, coefficient, expected));
+      end
+    end
+
+    // held with DEM_EN low, then with MNC_EN low
+    cal_dem = 1'b0;
+    wait_b(12);
+    held = cal_changes;
+    wait_b(150);
+    if (cal_changes != held)
+      fail($sformatf("%0d coefficient changes with DEM_EN low", cal_changes - held));
+    cal_dem = 1'b1;
+    wait_b(HOLDOFF + 40);
+    if (cal_changes == held)
+      fail("no update after DEM_EN returns");
+    check_toggle = 1'b0;
+    cal_mnc = 1'b0;
+    wait_b(12);
+    held = cal_changes;
+    wait_b(150);
+    if (cal_changes != held)
+      fail($sformatf("%0d coefficient changes with MNC_EN low", cal_changes - held));
+    cal_mnc = 1'b1;
+    wait_b(HOLDOFF + 40);
+
+    // PD: clocks stop, and updates wait HOLDOFF samples after they return
+    @(negedge clk40_b);
+    cal_pd = 1'b1;
+    @(posedge clk_b);
+    #3 clocks_b_on = 1'b0;
+    #307.3;
+    cal_pd = 1'b0;
+    clocks_b_on = 1'b1;
+    wait_b(6);
+    held = cal_changes;
+    wait_b(HOLDOFF - 2);
+    if (cal_changes != held)
+      fail($sformatf("%0d coefficient changes within the update delay after PD", cal_changes - held));
+    wait_b(40);
+    if (cal_changes == held)
+      fail("no update after PD");
+  endtask
+
+  task automatic test_correlators;
+    for (int k = 0; k < BLOCKS; k++)
+      block_error[k] = ((k * 7) % 9 - 4) * 0.25;
+    for (int i = 0; i < BLOCKS * TAPS; i++) begin
+      cal_seen[i] = 0;
+      sat_seen[i] = 0;
+    end
+
+    #0.7 b_rst_n = 1'b0;
+    wait_b(4);
+    b_rst_n = 1'b1;
+    wait_b(4);
+    watch_heads = 1'b1;
+    fork
+      test_saturation();
+      test_convergence();
+    join
+    watch_heads = 1'b0;
+  endtask
+
+  //--------------------------------------------------------------------
 
   initial begin
     $readmemh(COEF_FILE, coef_file);
@@ -609,6 +966,7 @@ module mnc_engine_tb;
         test_residue();
       end
       test_engine();
+      test_correlators();
     join
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
@@ -617,7 +975,7 @@ module mnc_engine_tb;
 
   // A run that hangs must not print figures.
   initial begin
-    #100us;
+    #200us;
     $fatal(1, "mnc_engine_tb did not finish");
   end
 

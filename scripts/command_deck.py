@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""A bench deck made runnable inside a command bench, on signoff's header and cell netlist."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class DeckError(Exception):
+    pass
+
+
+def expand(path, depth=0):
+    """The deck's lines with every .include written out in place, relative to its own file."""
+    path = Path(path)
+    if depth > 8:
+        raise DeckError(f"{path}: includes nest too deep")
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DeckError(f"cannot read {path}: {error.strerror}") from None
+    result = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            result += expand(path.parent / words[1].strip("'\""), depth + 1)
+        else:
+            result.append(line)
+    return result
+
+
+def logical_lines(lines):
+    """Continuation lines joined to the line they continue."""
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def subckt_names(lines):
+    return {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt")}
+
+
+def drop_subckts(lines, names):
+    """lines without the subcircuits named, which signoff's netlist supplies."""
+    kept, skip = [], False
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            skip = words[1].lower() in names
+        if not skip:
+            kept.append(line)
+        if words and words[0].lower() == ".ends":
+            skip = False
+    return kept
+
+
+def without_supply_params(lines):
+    """The header sets vdd and vddd for the corner, so the deck's own values go."""
+    kept = []
+    for line in lines:
+        if line.lower().startswith(".param"):
+            words = [word for word in line.split()[1:] if not re.match(r"vddd?=", word, re.IGNORECASE)]
+            if not words:
+                continue
+            line = ".param " + " ".join(words)
+        kept.append(line)
+    return kept
+
+
+def kit_cells(lines, defined):
+    """Subcircuits of the kit's standard cells that the lines use and nothing defines."""
+    wanted = set()
+    for line in logical_lines(lines):
+        words = line.split()
+        if words and words[0][0].lower() == "x" and words[-1].lower().startswith("sky130_fd_sc_hd__"):
+            wanted.add(words[-1].lower())
+    wanted -= defined
+    if not wanted:
+        return []
+    cells, keep = [], False
+    for line in KIT_CELLS.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            keep = words[1].lower() in wanted
+        if keep:
+            cells.append(line)
+        if words and words[0].lower() == ".ends":
+            keep = False
+    missing = wanted - subckt_names(cells)
+    if missing:
+        raise DeckError(f"the kit has no cell {', '.join(sorted(missing))}")
+    return cells
+
+
+def cosim_links(lines, folder, root):
+    """d_cosim arguments under $ROOT point at a short link in the run folder, as signoff's own runs do."""
+    result = []
+    for line in lines:
+        for number, target in enumerate(re.findall(r"\$ROOT(/[^\"\]\s]+)", line)):
+            link = Path(folder) / f"cosim{number}_{Path(target).stem}"
+            if link.is_symlink() or link.exists():
+                link.unlink()
+            source = Path(root) / target.lstrip("/")
+            if not source.exists():
+                raise DeckError(f"{source} is not built")
+            link.symlink_to(source)
+            line = line.replace(f"$ROOT{target}", f"./{link.name}")
+        result.append(line)
+    return result
+
+
+def build(deck, header, netlist, folder, root):
+    """Deck text for ngspice in folder: header, cells, the kit cells it uses and the deck's circuit."""
+    lines = expand(deck)
+    title, body = lines[0], lines[1:]
+    try:
+        cell_lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise DeckError(f"cannot read {netlist}: {error.strerror}") from None
+    cells = subckt_names(cell_lines)
+    body = drop_subckts(without_supply_params(body), cells)
+    body = cosim_links(body, folder, root)
+    kit = kit_cells(body, cells | subckt_names(body))
+    return "\n".join([title, f".include {header}", f".include {netlist}"] + kit + body) + "\n"
+
+
+def run(deck_text, folder, name):
+    """Runs ngspice on the deck in folder, and fails with the log's tail if it fails."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        tail = "\n".join(text.splitlines()[-15:])
+        raise DeckError(f"{name} run failed (exit {status}), {log}:\n{tail}")
+    return text

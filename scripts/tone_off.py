@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""tone_off: the transistor tone with DEM and MNC off, then the loop model on the same tone."""
+
+import argparse
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import block_params  # noqa: E402
+import command_deck  # noqa: E402
+import model_agree  # noqa: E402
+from model_params import ParamError  # noqa: E402
+from spectrum import resample, tone_figures  # noqa: E402
+from wavefile import MeasureError, read_columns  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def transistor_figures(folder, deck, header, netlist, start):
+    text = command_deck.build(deck, header, netlist, folder, ROOT)
+    # run.log, so that CI's CPU-time listing finds the transient's own figure
+    command_deck.run(text, folder, "run")
+    data = read_columns(folder / "vout.txt")
+    samples = resample(data[:, 0], data[:, 1], start, 40e6, 128, 40)
+    return tone_figures(samples, 128, 17, 53)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--deck", default=str(ROOT / "benches/tone_off.sp"))
+    parser.add_argument("--start", type=float, required=True, help="start of the record in seconds")
+    parser.add_argument("--model", default=str(model_agree.MODEL))
+    args = parser.parse_args(argv)
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        print(f"tone_off: {', '.join(missing)} not set", file=sys.stderr)
+        return 1
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    seed = os.environ.get("SIGNOFF_SEED")
+    try:
+        sndr, sfdr = transistor_figures(folder, args.deck, header, netlist, args.start)
+        print(f"sndr_db = {sndr:.3f}")
+        print(f"sfdr_db = {sfdr:.3f}")
+        sys.stdout.flush()
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        params = block_params.collect(folder / "blocks", header, netlist, os.environ["SIGNOFF_CORNER"],
+                                      int(seed) if seed else None)
+        (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+        blocks = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        model_sndr, _ = model_agree.figures(args.model, folder / "params.json", folder / "model")
+        print(f"block_cpu_s = {blocks - before:.1f}")
+        print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - blocks:.1f}")
+        print(f"model_sndr_db = {model_sndr:.3f}")
+        print(f"agree_db = {abs(model_sndr - sndr):.3f}")
+    except (MeasureError, ParamError, command_deck.DeckError) as error:
+        print(f"tone_off: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -145,7 +145,8 @@ locked ones: ss at 1.62 V and 105 C (ss_hot), ff at 1.62 V and -40 C (ff_cold), 
 and ff at 1.8 V and 27 C with resistors and capacitors at the opposite extreme (ss_rlow,
 ff_rhigh). The core in these runs is the extracted one except in vi_range and rz_error.
 Rows marked (6) are runs of commit a08e9f5, which wrote the clock generator as
-transistors. Cells marked (5) are runs of commit 06a7fc5, which changed the driver
+transistors, and rows marked (7) runs of commit a3f7a0b, whose clock generator has the
+same devices folded into subcircuits. Cells marked (5) are runs of commit 06a7fc5, which changed the driver
 latches' feet, and every other row predates both.
 
 | Bench | Figure | ss_hot | ff_cold | ss_rlow | ff_rhigh |
@@ -156,8 +157,8 @@ latches' feet, and every other row predates both.
 | core_dc (2) | element 0, four sources (uA) | 0.976 | 0.976 | 0.976 | 0.976 |
 | launch (6) | hold, setup (ns) | 10.12, 14.88 | 10.15, 14.85 | 10.49, 15.07 | 10.11, 14.89 |
 | wake (6) | PD release to 1 LSB (us) | 0.75 | 0.60 | 0.65 | 0.65 (5) |
-| adc_start | both rings within 5% (us) | 0.206 | 0.255 | 0.245 | 0.192 |
-| pd | supply current in PD (uA) | 0.23 | 0.48 | 0.55 | 0.74 |
+| adc_start (7) | both rings within 5% (us) | 0.200 | 0.253 | 0.245 | 0.194 |
+| pd (7) | supply current in PD (uA) | 0.23 | 0.10 | 0.12 | 0.37 |
 | vi_range (3) | ring frequency range (MHz) | 64.0 to 110.3 | 80.5 to 145.7 | 71.2 to 123.4 | 71.9 to 130.1 |
 | vi_range (3) | least saturation margin (V) | 0.158 | 0.174 | 0.129 | 0.199 |
 | rz_error (4) | period error left after a linear fit (LSB rms) | 0.48 | 0.53 | 0.45 | not run |
@@ -166,8 +167,7 @@ Runs marked (2) used the bias before its fast charge was reworked, (3) a V/I bia
 intermediate revision, and (4) the schematic core. Every block kept working at the
 crossed corners. Before the latch change, wake at ss_hot printed no figure, because the
 output kept single-period steps of 1.3 to 1.4 LSB to the end of its run; with it, wake
-settles in 0.75 us there. adc_start and pd were not run again after the clock generator
-was rewritten.
+settles in 0.75 us there.
 
 ## CPU time
 

@@ -105,6 +105,40 @@ Memory of parallel sign-off runs
    failed run. CI now starts no more runs at a time than the free memory holds
    at 2.6 GB a run.
 
+Correlator clamp compared unsigned
+   The first correlator step clamped its scaled increment with a comparison
+   against a cast concatenation, which SystemVerilog treats as unsigned, so
+   every positive increment read as below the lower limit. In the loop model
+   an r of +394 gave an increment of -(2^27 - 1), and every coefficient sat
+   at a rail within 80 samples. With every shift at 22 or less the same clamp
+   also cut its limit to -1. The step needs no clamp, because a shift of at
+   least 13 keeps the largest step within half the accumulator's range, so
+   the clamp is gone and elaboration stops on a smaller shift. The
+   accumulator itself saturates, and the rtl bench's saturation case drives
+   one accumulator to each rail.
+
+The correction FIR in parallel
+   Written as one sum of 243 terms, the FIR mapped to about 23,500
+   sky130_fd_sc_hd cells alone, over the engine's budget of 20,000. It now
+   reads 50 coefficients at each of the five clk edges of a sample into a
+   carry-save share and a running sum, and each coefficient is updated on one
+   sample in five. The stock flow's synthesis counts 19,423 cells for the
+   engine, a plain Yosys and abc mapping 20,834, because abc writes each full
+   adder as four or five gates. A static timing run of the unplaced netlist
+   at the slow corner left -7.2 ns in the FIR's share stage and -4.4 ns from D
+   through the DEM, so the engine still needs pipelining (flow rows open).
+
+DC in the correlators' input (open)
+   On the 411/412 toggle the output sits about 0.1 V below mid-scale, so r
+   carries about 410 counts of DC against about 15 counts rms of ADC noise.
+   s_k is zero-mean, so the DC does not bias a coefficient, but it enters
+   every update as noise, about 900 times what the ADC alone gives. In the
+   mnc bench at tt without mismatch the coefficients wandered and the
+   in-band error rose by 17.3 dB with MNC on (hand run). A private copy of
+   the logic that takes r's running mean (1024 samples) off before the
+   correlators converged on the test-case parameters, to a 9.2 dB drop after
+   3M foreground samples. The product logic does not do this yet.
+
 DAC, bias and drivers
 ---------------------
 
@@ -243,6 +277,25 @@ tone_off at tt after the clock generator change (open)
    each 19-period window, leaves 0.38 to 0.77 LSB rms, and the fitted
    amplitude and offset wander by about 0.7 and 0.4 LSB from window to
    window.
+
+Longer pulses in the 64s (open)
+   The loop model's edge run (bias, clock generator and the whole array with
+   alternate elements toggling, tt, no mismatch) puts a 64's data edge about
+   80 ps and its reset edge about 180 ps after those of a weight-1 element in
+   sub-DAC A, so a 64's current pulse is about 100 ps, or 0.5%, longer. Every
+   weight has the same driver, and a 64's switch gates are 64 times the load.
+   Weighted over the LSB segment this leaves the segment's gain about 0.3%
+   under the 64s', the size of the sawtooth term of the second review, and
+   with DEM on the top block turns it into noise. It is not yet known how
+   much of the main_typ shortfall it explains. Drivers scaled with the weight
+   were tried before and took too much charge from VH (entry above).
+
+Ring periods in the block runs
+   The first block run timed each ring over 60 ns of each code step, which
+   held only three periods of the slow ring at tt, and the bench stopped. The
+   steps are now 90 ns with the last 75 ns timed and at least three whole
+   periods required, which still covers the slowest ring over the corners
+   (49 MHz at ff_hot).
 
 Port names that differ from a node only in case
    The first version of the delayed feet named the driver's new ports FA and

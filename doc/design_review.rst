@@ -25,15 +25,21 @@ First review
        falls near 30 dB.
      - Background gain at least 2^15 below the fine foreground gain, starting
        from the foreground coefficients.
-     - Not yet. The correlators and the mnc bench come with the model.
+     - The background gain is 2^-36 against a fine foreground gain of
+       2^-21, and ADAPT_EN starts from whatever the coefficients hold. The
+       mnc bench runs the toggle and then the sine with background adaptation
+       in the loop model (by hand, README). The loop does not converge yet,
+       because r's DC enters every update (design notes), so SNDR with MNC on
+       is still open.
    * - R2
      - high
      - Adaptation with DEM_EN or MNC_EN low integrates the ADC offset or an
        open loop, and the coefficients ramp out of range.
      - Accumulators update only with DEM_EN and MNC_EN high, saturate, and the
        mode pins pass two-flop synchronisers.
-     - Synchronisers are in the logic now and checked by the rtl bench. The
-       accumulator cases come with the correlators.
+     - rtl bench cases: no update with DEM_EN low, none with MNC_EN low, none
+       in PD, and an accumulator driven to each rail without wrapping. The
+       logic fault (accumulators that wrap) fails the bench.
    * - R3
      - high
      - The whole-circuit transient does not fit CI.
@@ -65,15 +71,19 @@ First review
      - medium
      - A fully parallel MNC engine is about 43,000 cells.
      - Budget of 20,000 cells with stochastic rounding or serialised updates.
-     - Not yet. The cell count comes with the correlators and the flow.
+     - The FIR is time-shared over the five CLK edges of a sample and each
+       coefficient is updated on one sample in five. The stock flow's
+       synthesis counts 19,423 cells. Timing at the slow corner is still open
+       (flow rows in ``signoff/pending``).
    * - R7
      - medium
      - With the h_c peak between two decimated outputs the loop need not
        converge.
      - Decimation phase chosen with P and Q at the smallest convergence ratio,
        deserialiser alignment fixed after reset and PD.
-     - The alignment is fixed in the logic and checked by the rtl bench.
-       r_ratio comes with the mnc bench.
+     - The alignment is fixed in the logic and checked by the rtl bench. The
+       mnc bench measures h_c in the loop model and prints r_ratio, 0.61 at
+       tt with the peak at Q = 7 (hand run).
    * - R8
      - medium
      - A V/I pair with PMOS diode loads leaves saturation over most of the
@@ -116,14 +126,16 @@ First review
      - The loop sign is fixed nowhere, and a reversed ring subtraction or
        correction polarity makes the loop diverge.
      - The ring subtraction order is fixed in one place in the logic.
-     - rtl bench for the decoder and subtraction. The loop's own test comes
-       with the correlators.
+     - rtl bench for the decoder and subtraction, and its convergence case,
+       whose plant takes the loop sign, converges from zero coefficients. The
+       circuit fault that swaps the correction DAC's outputs flips the block
+       runs' correction levels and the model's h_c[Q] (README).
 
 Second review
 -------------
 
-A second reading of the plan raised three more cases. None could be
-simulated yet, because each needs the correlators or the model.
+A second reading of the plan raised three more cases, each of which needs the
+correlators or the model.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +154,9 @@ simulated yet, because each needs the correlators or the model.
      - Set the accumulator LSB from that variance (near 2^-24 D_avg), and add
        a background run at scaled-up gain that starts from wrong coefficients
        and must converge.
-     - Not yet (pending).
+     - The accumulator LSB is 2^-24 D_avg. The mnc bench makes a background
+       run at 2^-16 from zero coefficients and prints its drop, which was
+       0 dB at tt (hand run, cause not traced). Open in ``signoff/pending``.
    * - S2
      - The 0.2 D_avg^2 DEM error includes gain error that follows the signal
        and cannot be cancelled. The cancellable part is nearer 0.12 D_avg^2 in
@@ -151,7 +165,10 @@ simulated yet, because each needs the correlators or the model.
      - Budget the residual near 0.0075 D_avg^2, lower the final foreground
        gain until coefficient noise is under 0.001, and cut the carry and the
        rest to match.
-     - Not yet (pending).
+     - The mnc bench prints each term from its own run (quantisation 0.0043,
+       LSB-segment sawtooth 0.0022, rounding 0.0006 D_avg^2 at tt) and the
+       least foreground shift that brings coefficient noise under 0.001. Not
+       yet from the weakest of five samples (pending).
    * - S3
      - No transistor run checks the correction loop's delay and sign. An extra
        CLK40 period in the drivers or deserialiser, or a swapped correction

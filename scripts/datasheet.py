@@ -211,27 +211,31 @@ def instances(path, seen=None):
 
 
 def sources(config):
-    """How each bench's transistors are simulated."""
+    """For each bench, whether it simulates transistors and which extracted cells it holds."""
     extracted = {cell["name"] for cell in config["cell"] if cell.get("extracted")}
     found = {}
     for bench in config["bench"]:
         if "deck" in bench:
-            held = instances(ROOT / bench["deck"]) & extracted
+            found[bench["name"]] = (True, sorted(instances(ROOT / bench["deck"]) & extracted))
+        elif bench.get("cell"):
+            cells = bench["cell"]
+            found[bench["name"]] = (True, sorted(set([cells] if isinstance(cells, str) else cells) & extracted))
         else:
-            cells = bench.get("cell", [])
-            held = set([cells] if isinstance(cells, str) else cells) & extracted
-        found[bench["name"]] = sorted(held)
+            found[bench["name"]] = (False, [])
     return found
 
 
-def source_text(figure, netlist, held):
+def source_text(figure, netlist, bench_source):
     bench = figure.split(".")[0]
+    transistors, held = bench_source
     if figure in FIGURE_SOURCES:
         return FIGURE_SOURCES[figure]
     if netlist == "configured":
         if bench in COMMAND_SOURCES:
             return COMMAND_SOURCES[bench]
-        raise DatasheetError(f"no source is known for the command bench {bench}")
+        if not transistors:
+            raise DatasheetError(f"no source is known for the command bench {bench}")
+        netlist = "schematic"
     if netlist in ("extracted", "layout"):
         return "extracted layout"
     if netlist == "schematic":
@@ -271,7 +275,7 @@ def performance(config, values, verdicts, run):
             else:
                 cells.append("")
         if entries:
-            source = source_text(figure, netlists.pop(), held.get(figure.split(".")[0], []))
+            source = source_text(figure, netlists.pop(), held.get(figure.split(".")[0], (False, [])))
             made_by = run
         else:
             source, made_by = "", ""

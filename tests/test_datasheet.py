@@ -28,7 +28,7 @@ class Rows(unittest.TestCase):
     def test_config_order_and_corners(self):
         config = datasheet.load_config(CONFIG)
         self.assertEqual([corner["name"] for corner in config["corner"]], ["tt", "ss_cold"])
-        self.assertEqual([spec["name"] for spec in config["spec"]][:2], ["sfdr", "corr_dnl"])
+        self.assertEqual([spec["name"] for spec in config["spec"]][:3], ["sfdr", "agree", "launch_hold"])
 
     def test_single_figures(self):
         row = lines()["sfdr"]
@@ -37,6 +37,12 @@ class Rows(unittest.TestCase):
         self.assertEqual(row[5], "schematic, extracted dac_core")
         self.assertEqual(row[6], "test run")
         self.assertEqual(row[7], "met on the schematic")
+
+    def test_sources(self):
+        found = lines()
+        self.assertEqual(found["agree"][5], "model against schematic")
+        self.assertEqual(found["launch_hold"][5], "schematic, extracted dac_core")
+        self.assertEqual(found["launch_hold"][3:5], ["10.29 ns", "10.1 ns"])
 
     def test_worst_sample_of_a_max_row(self):
         row = lines()["corr_dnl"]
@@ -139,8 +145,8 @@ class BadInput(unittest.TestCase):
         self.assertFails(values=self.write("values.csv", VALUES.read_text() + "sfdr,ff_hot,70.0,dBc,schematic\n"))
 
     def test_unknown_netlist(self):
-        self.assertFails(values=self.write("values.csv", VALUES.read_text().replace("62.424,dBc,schematic",
-                                                                                     "62.424,dBc,guessed")))
+        self.assertFails(values=self.write("values.csv", VALUES.read_text().replace("10.101,ns,schematic",
+                                                                                     "10.101,ns,guessed")))
 
     def test_table_header(self):
         self.assertFails(table=self.write("table.md", TABLE.read_text().replace("| Status |", "| Verdict |", 1)))
@@ -159,6 +165,10 @@ class BadInput(unittest.TestCase):
 
     def test_missing_deck(self):
         config = self.write("config.toml", CONFIG.read_text().replace("datasheet_plain.sp", "datasheet_none.sp"))
+        self.assertFails(config=config)
+
+    def test_command_bench_of_unknown_source(self):
+        config = self.write("config.toml", CONFIG.read_text().replace('cell = ["bias", "dac_core"]\n', ""))
         self.assertFails(config=config)
 
     def test_garbled_config(self):

@@ -7,6 +7,11 @@ extracted = "build/layout/dac_core_merged.spice"
 
 [[bench]]
 name = "tone_off"
+command = "python3 scripts/tone_off.py"
+cell = ["bias", "dac_core"]
+
+[[bench]]
+name = "launch"
 deck = "tests/cases/datasheet_core.sp"
 
 [[bench]]

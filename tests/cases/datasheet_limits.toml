@@ -1,4 +1,4 @@
-# Test input for tests/test_datasheet.py, made up for the test: two corners and five rows.
+# Test input for tests/test_datasheet.py, made up for the test: two corners and seven rows.
 kind = "models"
 kit = "sky130"
 
@@ -24,6 +24,20 @@ about = "SFDR with DEM and MNC off"
 figure = "tone_off.sfdr_db"
 min = 50
 unit = "dBc"
+
+[[spec]]
+name = "agree"
+about = "Model against transistors"
+figure = "tone_off.agree_db"
+max = 2
+unit = "dB"
+
+[[spec]]
+name = "launch_hold"
+about = "Launch hold margin"
+figure = "launch.hold_ns"
+min = 3
+unit = "ns"
 
 [[spec]]
 name = "corr_dnl"

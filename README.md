@@ -116,6 +116,78 @@ The three source rows scale as 1/sqrt(K) within the spread of 30 samples (4.77%,
 and 0.60% expected from the one-unit figure). The core's layout fault, one cluster of
 a 16 named as its neighbour's, is caught by LVS.
 
+### The MNC engine
+
+The logic in rtl/ is one synthesisable SystemVerilog design, clocked by CLK40 except for
+the ring capture and the time-shared FIR and correlators, which run on CLK. Beside the
+segmented tree DEM, the FIR, the phase decoders and the decimator it now holds the
+correlators, the calibration toggle and background adaptation.
+
+| Part | Operation |
+|---|---|
+| Correlators | a_km += 2^-S s_k[n+P-Q-m] r[n] for the 27 switching blocks and 9 taps, Q = 7, each coefficient updated on one sample in five, saturating at +-8 correction steps, never wrapping |
+| Accumulators | 26 bits, LSB 2^-24 D_avg, gains above 2^-22 applied by stochastic rounding with the engine's own LFSR |
+| Foreground (CAL_EN) | D replaced by a toggle between 411 and 412, coarse gain 2^-14 for 2^20 samples, then 2^-21 |
+| Background (ADAPT_EN) | the live input at 2^-36, from whatever the coefficients hold |
+| Mode gating | updates only with DEM_EN and MNC_EN high, after 64 samples in that state, never in PD; RST_N restores the reset values |
+| FIR | 50 coefficients read at each of the five CLK edges of a sample into a carry-save share and a running sum |
+
+The loop sign is set once, in the ring subtraction of mnc_residue.sv. With CAL_EN and
+ADAPT_EN low the engine's outputs c, x, adc_off and r match those of the engine before
+the correlators at every CLK edge outside PD (Icarus, 80,000 comparisons with each of
+three coefficient sets), so the whole-circuit benches see the same logic. The stock flow's
+synthesis maps the engine to 19,423 sky130_fd_sc_hd cells against the budget of 20,000.
+
+The rtl bench (`make rtl-check`) checks the DEM, FIR, decoders and decimator against its
+own reference and adds cases for the correlators: convergence from zero coefficients on
+the toggle with a real-number plant in the bench, no update with DEM_EN or MNC_EN low,
+none in PD, and saturation at both rails. It ends with 0 failures and 0 unknown outputs
+after reset. The logic fault, tests/faults/coef_wrap.patch, turns the accumulators'
+overflow test round so that they wrap, and the bench then reports 1914 failures.
+
+### The loop model
+
+model/ is a real-number model of the whole loop around the engine's own RTL, run by
+Verilator (model/README.md). Its parameters come from block runs that
+scripts/block_params.py makes at the corner and mismatch sample of each run: the 112
+source currents of the extracted core, the correction DAC's 64 levels, the loads and the
+output nodes' capacitance, each sub-DAC's data and reset edges from a run of bias, clock
+generator and the whole array, and both rings' frequencies at three points of the output
+range. These block runs take about 3.5 CPU-min a corner.
+
+tone_off is a command bench (scripts/tone_off.py). It runs the transistor deck, then the
+block runs and the model on the same 128-period record, and prints model_sndr_db and
+agree_db. In hand runs with block runs at each corner and no mismatch the model gives
+61.9, 61.5 and 61.9 dB at tt, ss_cold and ff_hot, against 53.2, 53.7 and 58.2 dB from the
+transistors in the CI run of a08e9f5, so agree misses its 2 dB by 3.7 to 8.7 dB. The model
+sits near ideal quantisation, and the error that the transistors add at tt and ss_cold
+is in no block parameter.
+
+The mnc bench (`make mnc`, corners/by_hand.toml) makes the block runs and then runs the
+model through the foreground toggle from zero coefficients and a -1 dBFS sine with
+background adaptation. It is not in CI, because five samples at three corners cost about
+150 CPU-min. A hand run at tt without mismatch gave 60.7 dB with MNC off and 48.6 dB with
+it on, an in-band error 17.3 dB worse, because r carries about 410 counts of DC on the
+toggle, which the correlators turn into coefficient noise (design notes). r_ratio, the
+convergence ratio of the subsampling MNC paper (Section IV), is 0.61 there with h_c
+peaking at Q = 7. The circuit fault for the model, tests/faults/corr_output_swap.patch,
+flips the correction levels of the block runs (-0.479 to +0.479 uA a step at tt) and is
+not yet a fault entry.
+
+### Flow and datasheet
+
+flow/ and scripts/flow_run.py take the engine through the kit's stock OpenROAD flow with
+both Liberty corners and a 5% derate, and scripts/flow_report.py reads the flow's reports
+(`make flow`). One hand run on a snapshot of the logic taken before its last changes
+routed 19,447 cells with no routing, antenna or KLayout DRC violation and +0.099 ns of
+slack at the fast corner, but left -7.09 ns of setup slack at the slow corner, in the
+time-shared FIR's carry-save share and the path from D through the DEM. It took 95
+minutes and 282 CPU-min against the flow's budget of 25 minutes, so it is not yet a bench
+of signoff/zinmnc.toml, and the rows slack_slow, slack_fast and route stay open. `make
+datasheet RUN="..."` writes doc/datasheet.rst from a sign-off run's table and figures, with
+the plots in doc/img/ made by scripts/plots.py. The committed datasheet holds the figures
+of the CI run of a08e9f5.
+
 ### Benches with no row
 
 | Bench | Figure | tt | ss_cold | ff_hot |
@@ -203,7 +275,8 @@ prints.
 ## Set-up
 
 The project needs the machine's EDA tools on PATH (ngspice 45 with d_cosim and Icarus,
-Icarus Verilog, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`) and the
+Icarus Verilog, Verilator, Yosys, OpenROAD with its stock flow in `$FLOW_HOME`, Magic,
+Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`), Python 3 with NumPy and Matplotlib, and the
 sign-off command `signoff`.
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/zinmnc.toml` is signed off;
 `SIGNOFF OPEN` means that what failed is on the pending list.
@@ -218,8 +291,10 @@ its extraction. Other targets: `make core` and `make pex` (draw the core, then c
 extract and merge it, printing the device count), `make corners` (the whole run at every
 corner), `make wake` (settling after PD release), `make mismatch` (the correction DAC's DNL
 over 30 mismatch samples), `make crossed` and `make rz-error` (the hand-run benches of
-corners/by_hand.toml), `make rtl-check` (the logic's self-checking bench and reset test)
-and `make signoff`.
+corners/by_hand.toml), `make rtl-check` (the logic's self-checking bench and reset test),
+`make model` (the loop model's three Verilator builds), `make mnc` (the mnc bench at tt,
+ss_cold and ff_hot), `make flow` (the engine through the stock OpenROAD flow),
+`make datasheet` and `make signoff`.
 
 ## Layout of the project
 
@@ -228,9 +303,11 @@ and `make signoff`.
 | spice/ | one hand-written subcircuit a block, sizes explained beside the devices |
 | benches/ | ngspice decks, the logic's cosimulation wrapper and bridges |
 | rtl/ | the MNC engine in synthesisable SystemVerilog |
+| model/ | the real-number loop model around the engine's RTL |
+| flow/ | the engine's configuration and constraints for the stock OpenROAD flow |
 | scripts/ | measurement scripts |
 | tests/ | script tests, the logic's testbench, test inputs in tests/cases/ |
 | layout/ | the Magic script that draws the current-source core |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | corners/ | the configuration of the benches and crossed corners run by hand |
-| doc/ | design review, design notes and the core's picture |
+| doc/ | design review, design notes, the datasheet and its plots, the core's picture |

@@ -139,6 +139,17 @@ DC in the correlators' input (open)
    correlators converged on the test-case parameters, to a 9.2 dB drop after
    3M foreground samples. The product logic does not do this yet.
 
+Flow time spent on repair (open)
+   The stock flow's first full run on the engine with the correlators took 95
+   minutes (282 CPU-min) against the flow's budget of 25. Clock-tree and global
+   routing repair took 8 and 13 minutes on paths they could not mend, and
+   detailed routing 55 minutes with three antenna repair passes. An earlier
+   snapshot of 20,855 cells stopped in global routing on congestion
+   (GRT-0116). The slow corner's worst setup paths, -7.09 ns in the FIR's
+   carry-save share and -5.15 ns from D through the DEM without an input
+   register, are the first to pipeline, which should also cut the repair
+   time (hand runs of flow/ on snapshots of the logic).
+
 DAC, bias and drivers
 ---------------------
 

@@ -159,7 +159,10 @@ tone_off is a command bench (scripts/tone_off.py). It runs the transistor deck, 
 block runs and the model on the same 128-period record, and prints model_sndr_db and
 agree_db. In hand runs with block runs at each corner and no mismatch the model gives
 61.9, 61.5 and 61.9 dB at tt, ss_cold and ff_hot, against 53.2, 53.7 and 58.2 dB from the
-transistors in the CI run of a08e9f5, so agree misses its 2 dB by 3.7 to 8.7 dB. The model
+transistors in the CI run of a08e9f5, so agree misses its 2 dB by 3.7 to 8.7 dB. In the pre-check
+run of `.ci/run` on commit 772e02a, tone_off printed 53.26 and 53.83 dB from the transistors
+and 61.91 and 61.52 dB from the model at tt and ss_cold, agree_db 8.65 and 7.69 dB, with
+268 and 254 CPU-s of block runs (its other corner had not finished when this was written). The model
 sits near ideal quantisation, and the error that the transistors add at tt and ss_cold
 is in no block parameter.
 

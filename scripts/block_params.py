@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from command_deck import DeckError, run, without_supply_params  # noqa: E402
+from command_deck import run, subcircuits, without_supply_params  # noqa: E402
 from ring_freq import rising_crossings as ring_crossings  # noqa: E402
 from wavefile import MeasureError, read_columns, read_table  # noqa: E402
 
@@ -51,10 +51,7 @@ def circuit(deck):
 def run_deck(name, body, control, folder, header, netlist):
     text = [f"zinmnc loop model parameters, {name} run", f".include {header}", f".include {netlist}"]
     text += body + [".control", "set num_threads=1"] + control + ["quit", ".endc", ".end", ""]
-    try:
-        return run("\n".join(text), folder, name)
-    except DeckError as error:
-        raise MeasureError(str(error)) from None
+    return run("\n".join(text), folder, name)
 
 
 def printed(text, names):
@@ -213,23 +210,6 @@ def load_capacitance(folder, header, netlist):
 
 
 # data edges of every sub-DAC
-def subcircuits(path, names):
-    """The lines of the named subcircuits of a netlist, to take the array without its core."""
-    lines, keep = [], False
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            keep = words[1] in names
-        if keep:
-            lines.append(line)
-        if words and words[0].lower() == ".ends":
-            keep = False
-    found = {line.split()[1] for line in lines if line.lower().startswith(".subckt")}
-    if found != set(names):
-        raise MeasureError(f"{path}: subcircuits {sorted(set(names) - found)} not found")
-    return lines
-
-
 def edge_deck():
     body = subcircuits(ROOT / "spice/dac_array.sp", ["dac_array", "dac_foot_delay"]) + [
         "vdda vdda 0 {vdd}",

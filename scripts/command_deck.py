@@ -4,12 +4,16 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wavefile import MeasureError  # noqa: E402
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-class DeckError(Exception):
+class DeckError(MeasureError):
     pass
 
 
@@ -47,6 +51,24 @@ def subckt_names(lines):
     return {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt")}
 
 
+def subcircuits(path, names):
+    """The lines of the named subcircuits of a netlist, and an error for any it lacks."""
+    wanted = {name.lower() for name in names}
+    lines, keep = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            keep = words[1].lower() in wanted
+        if keep:
+            lines.append(line)
+        if words and words[0].lower() == ".ends":
+            keep = False
+    missing = wanted - subckt_names(lines)
+    if missing:
+        raise DeckError(f"{path}: no subcircuit {', '.join(sorted(missing))}")
+    return lines
+
+
 def drop_subckts(lines, names):
     """lines without the subcircuits named, which signoff's netlist supplies."""
     kept, skip = [], False
@@ -82,21 +104,7 @@ def kit_cells(lines, defined):
         if words and words[0][0].lower() == "x" and words[-1].lower().startswith("sky130_fd_sc_hd__"):
             wanted.add(words[-1].lower())
     wanted -= defined
-    if not wanted:
-        return []
-    cells, keep = [], False
-    for line in KIT_CELLS.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            keep = words[1].lower() in wanted
-        if keep:
-            cells.append(line)
-        if words and words[0].lower() == ".ends":
-            keep = False
-    missing = wanted - subckt_names(cells)
-    if missing:
-        raise DeckError(f"the kit has no cell {', '.join(sorted(missing))}")
-    return cells
+    return subcircuits(KIT_CELLS, wanted) if wanted else []
 
 
 def cosim_links(lines, folder, root):

@@ -7,8 +7,8 @@ import sys
 from pathlib import Path
 
 from model_params import ParamError, load, write_flat
-from spectrum import resample, tone_figures
-from wavefile import MeasureError, read_columns
+from spectrum import waveform_figures
+from wavefile import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build/model/zinmnc_model_tone"
@@ -41,9 +41,7 @@ def run_model(model, params_path, folder):
 def figures(model, params_path, folder):
     """Model SNDR and SFDR over tone_off's own record."""
     vout = run_model(model, params_path, Path(folder))
-    data = read_columns(vout)
-    samples = resample(data[:, 0], data[:, 1], RECORD_START, FS, PERIODS, 40)
-    return tone_figures(samples, PERIODS, 17, 53)
+    return waveform_figures(vout, RECORD_START, FS, PERIODS)
 
 
 def main(argv=None):

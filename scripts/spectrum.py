@@ -38,6 +38,13 @@ def tone_figures(samples, periods, signal_bin, band_bin):
     return 10 * math.log10(signal / error), 10 * math.log10(signal / spur)
 
 
+def waveform_figures(path, start, fs=40e6, periods=128, points=40, signal_bin=17, band_bin=53):
+    """(SNDR, SFDR) of a wrdata file of time and differential output, over the record from start."""
+    data = read_columns(path)
+    samples = resample(data[:, 0], data[:, 1], start, fs, periods, points)
+    return tone_figures(samples, periods, signal_bin, band_bin)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--waveform", help="wrdata file of time and differential output")
@@ -55,9 +62,8 @@ def main(argv=None):
         if args.waveform:
             if args.start is None:
                 raise MeasureError("--waveform needs --start")
-            data = read_columns(args.waveform)
-            samples = resample(data[:, 0], data[:, 1], args.start, args.fs, args.periods, args.points)
-            sndr, sfdr = tone_figures(samples, args.periods, args.signal_bin, args.band_bin)
+            sndr, sfdr = waveform_figures(args.waveform, args.start, args.fs, args.periods, args.points,
+                                          args.signal_bin, args.band_bin)
             print(f"sndr_db = {sndr:.3f}")
             print(f"sfdr_db = {sfdr:.3f}")
         if args.codes:

@@ -13,8 +13,8 @@ import block_params  # noqa: E402
 import command_deck  # noqa: E402
 import model_agree  # noqa: E402
 from model_params import ParamError  # noqa: E402
-from spectrum import resample, tone_figures  # noqa: E402
-from wavefile import MeasureError, read_columns  # noqa: E402
+from spectrum import waveform_figures  # noqa: E402
+from wavefile import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,9 +23,7 @@ def transistor_figures(folder, deck, header, netlist, start):
     text = command_deck.build(deck, header, netlist, folder, ROOT)
     # run.log, so that CI's CPU-time listing finds the transient's own figure
     command_deck.run(text, folder, "run")
-    data = read_columns(folder / "vout.txt")
-    samples = resample(data[:, 0], data[:, 1], start, 40e6, 128, 40)
-    return tone_figures(samples, 128, 17, 53)
+    return waveform_figures(folder / "vout.txt", start)
 
 
 def main(argv=None):
@@ -57,7 +55,7 @@ def main(argv=None):
         print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - blocks:.1f}")
         print(f"model_sndr_db = {model_sndr:.3f}")
         print(f"agree_db = {abs(model_sndr - sndr):.3f}")
-    except (MeasureError, ParamError, command_deck.DeckError) as error:
+    except (MeasureError, ParamError) as error:
         print(f"tone_off: {error}", file=sys.stderr)
         return 1
     return 0

@@ -11,9 +11,14 @@ COSIM := $(BUILD)/rtl/zinmnc_cosim.vvp
 TONE_COSIM := $(BUILD)/rtl/zinmnc_cosim_tone.vvp
 RTL_TB := $(BUILD)/rtl/mnc_engine_tb.vvp
 
-.PHONY: all rtl rtl-check test typ corners wake mismatch crossed rz-error signoff clean
+.PHONY: all rtl rtl-check test typ corners wake mismatch crossed rz-error signoff clean pydeps
 
 all: rtl
+
+# Python packages that the scripts import, installed where they are missing
+pydeps:
+	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 
 # cosimulated logic
 rtl: $(COSIM) $(TONE_COSIM)
@@ -36,14 +41,14 @@ rtl-check: $(RTL_TB)
 	$(VVP) -n $(RTL_TB)
 
 # script tests and the logic bench
-test: $(RTL_TB) rtl
+test: pydeps $(RTL_TB) rtl
 	$(PYTHON) tests/run_tests.py
 
 # benches through signoff
-typ: rtl pex
+typ: pydeps rtl pex
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt --out $(BUILD)/typ
 
-corners: rtl pex
+corners: pydeps rtl pex
 	$(SIGNOFF) sim $(CONFIG) whole --out $(BUILD)/corners
 
 wake: pex

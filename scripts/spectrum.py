@@ -10,15 +10,34 @@ import numpy as np
 from wavefile import MeasureError, read_columns
 
 
-def resample(time, value, start, fs, periods, points):
-    """The waveform on a uniform grid of points per period over exactly periods periods."""
-    if np.any(np.diff(time) < 0):
+def integral(time, value, points):
+    """Integral of the piecewise-linear waveform from its first point to each of points."""
+    steps = np.diff(time)
+    if np.any(steps < 0):
         raise MeasureError("time does not increase")
-    stop = start + periods / fs
-    if time[0] > start or time[-1] < stop - 1 / (points * fs):
-        raise MeasureError(f"the record covers {time[0]:.4g} to {time[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
-    grid = start + np.arange(periods * points) / (points * fs)
-    return np.interp(grid, time, value)
+    total = np.concatenate([[0.0], np.cumsum(steps * (value[1:] + value[:-1]) / 2)])
+    k = np.clip(np.searchsorted(time, points, side="right") - 1, 0, len(time) - 2)
+    span = time[k + 1] - time[k]
+    into = points - time[k]
+    slope = np.divide(value[k + 1] - value[k], span, out=np.zeros_like(into), where=span > 0)
+    return total[k] + into * (value[k] + slope * into / 2)
+
+
+def window_means(time, value, edges):
+    """Exact mean of the piecewise-linear waveform over each window between consecutive edges."""
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError(f"the record covers {time[0]:.4g} to {time[-1]:.4g} s, not {edges[0]:.4g} to {edges[-1]:.4g} s")
+    return np.diff(integral(time, value, edges)) / np.diff(edges)
+
+
+def resample(time, value, start, fs, periods, points):
+    """The waveform as points means a period over exactly periods periods.
+
+    Each point is the exact mean over its 1/points of a period, so content near multiples of
+    points x fs is filtered rather than folded into the band.
+    """
+    edges = start + np.arange(periods * points + 1) / (points * fs)
+    return window_means(time, value, edges)
 
 
 def tone_figures(samples, periods, signal_bin, band_bin):

@@ -62,6 +62,55 @@ Simulator tolerances and run time
    the simulator's. A looser ``reltol=2e-3`` was faster still but left 2 LSB
    rms of scatter on the flat parts (45.0 dB), so reltol stays at 1e-3.
 
+Sign-off options that missed the output by over an LSB
+   The sign-off options were ``klu xtrtol=20 chgtol=1e-13`` with reltol at
+   1e-3, chosen for run time. A review of the second landing showed that they
+   left tone_off's period means 1.3 to 3.5 LSB rms off a run at reltol 1e-5,
+   inside the switching edges, where flat levels do not show it, and that
+   chgtol=1e-13 was the largest single cause. The convergence bench of the
+   hand-run configuration now runs the tone_off deck for 1.2 us at candidate
+   options and at ``xtrtol=20 chgtol=1e-13 reltol=1e-5``, and prints each
+   candidate's period means against that reference over 750 ns to 1.2 us (17
+   periods, each the exact integral of the differential output over 25 ns),
+   worst and best over ten window phases, in LSB rms. Runs of commit 19a230a,
+   extracted core, three candidates and the reference side by side with four
+   to six other runs on the machine, so the CPU times carry some 20% of load
+   noise:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Options
+        - tt
+        - ss_cold
+        - ff_hot
+      * - ``xtrtol=20 reltol=1e-4``
+        - TT_C2
+        - 0.084 to 0.098 LSB, 1383 s, 23,449 points
+        - 0.028 to 0.037 LSB, 1679 s, 24,284 points
+      * - ``xtrtol=7 reltol=3e-4``
+        - TT_C1
+        - 0.19 to 0.22 LSB, 1357 s, 22,945 points
+        - 0.056 to 0.070 LSB, 1591 s, 23,104 points
+      * - ``xtrtol=5 reltol=5e-4``
+        - not run
+        - 0.28 to 0.36 LSB, 1359 s, 20,035 points
+        - stopped to free memory
+      * - reference
+        - TT_REF
+        - 1727 s, 28,557 points
+        - 2461 s, 28,960 points
+
+   Only ``xtrtol=20 reltol=1e-4`` stays within 0.1 LSB at every corner, and
+   no candidate was cheaper, so it is the sign-off line (chgtol at its default
+   1e-14). ss_cold binds. A hand run there at ``xtrtol=7 reltol=1e-4`` (2956 s)
+   lay 0.063 to 0.091 LSB from the reference and 0.10 to 0.12 LSB from the
+   chosen options, so at ss_cold the simulator leaves about 0.1 LSB rms of
+   doubt whichever tight run is taken as true. Error of this kind is
+   noise-like and only lowers SNDR and SFDR. The review's own runs at tt put
+   today's options at 1.31 to 2.49 LSB and ``xtrtol=20 reltol=1e-4`` at
+   0.03 LSB, at 2.38 times the CPU time.
+
 Device bypass in ngspice
    The sign-off options once held ``bypass=1``, which lets ngspice keep a
    device's last currents while its terminal voltages move less than the

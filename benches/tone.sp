@@ -9,8 +9,8 @@
 .include ../spice/vi_conv.sp
 .include ../spice/ring_osc.sp
 .include ../spice/ring_sampler.sp
-.include ../spice/zinmnc.sp
 .include logic.sp
+* Each deck includes its own top, whole the product's and tone_off one without the stopped ADC.
 
 * supplies
 vdda vdda 0 {vdd}

@@ -2,6 +2,7 @@ zinmnc whole circuit, 17/128 fs tone at -1 dBFS, DEM on, ADC and correction DAC 
 .param vdd=1.8 vddd=1.8 iref_ua=50
 .param dem_en=1 mnc_en=1
 .include tone.sp
+.include ../spice/zinmnc.sp
 
 * power from the analog and driver supplies over the record
 .meas tran idda avg i(vdda) from=750n to=3.95u

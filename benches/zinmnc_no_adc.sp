@@ -27,7 +27,11 @@ xcorr OUTP OUTN x0 x1 x2 x3 x4 x5 ph0 vbn vbnc vh adc_pd VDDDRV VSS corr_dac
 * MNC_EN low and PD both power the ADC and the correction DAC down.
 xadcpd LADC_OFF pds VSS VSS VDDDRV VDDDRV adc_pd sky130_fd_sc_hd__or2_1
 xvi OUTP OUTN ra rb vbn adc_pd VDDA VSS vi_conv
-* The V/I converter stays as the output's load. The LQA and LQB ports are tied in the deck.
+* The V/I converter stays as the output's load. Without the rings nothing held RA and RB, and
+* they drifted to 2.2 V, above VDDA, so they are tied low. The stopped rings hold them near 0.25 V.
+* The LQA and LQB ports are tied in the deck.
+rstopa ra VSS 1meg
+rstopb rb VSS 1meg
 
 * sampler clock, stopped with the ADC
 * With the rings stopped both sides of every sense amplifier sit equal, so a running clock

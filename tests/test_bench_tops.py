@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LEFT_OUT = {"xringa", "xringb", "xsampa", "xsampb"}
+RING_SUPPLY_TIES = {"rstopa", "rstopb"}
 SAMPLER_OUTPUTS = [f"lq{side}{bit}" for side in "ab" for bit in range(15)]
 
 
@@ -23,7 +24,13 @@ def elements(path):
 class NoAdcTop(unittest.TestCase):
     def test_product_top_less_rings_and_samplers(self):
         product = [line for line in elements(ROOT / "spice/zinmnc.sp") if line.split()[0].lower() not in LEFT_OUT]
-        self.assertEqual(elements(ROOT / "benches/zinmnc_no_adc.sp"), product)
+        top = [line for line in elements(ROOT / "benches/zinmnc_no_adc.sp") if line.split()[0].lower() not in RING_SUPPLY_TIES]
+        self.assertEqual(top, product)
+
+    def test_ring_supplies_tied_low(self):
+        ties = [line.lower().split()[:3] for line in elements(ROOT / "benches/zinmnc_no_adc.sp")
+                if line.split()[0].lower() in RING_SUPPLY_TIES]
+        self.assertEqual(sorted(ties), [["rstopa", "ra", "vss"], ["rstopb", "rb", "vss"]])
 
     def test_left_out_instances_exist_in_product(self):
         names = {line.split()[0].lower() for line in elements(ROOT / "spice/zinmnc.sp")}

@@ -73,16 +73,52 @@ Device bypass in ngspice
    wake run's time.
 
 Clock source without breakpoints
-   About 110 of the 153 time points of a 25 ns period sit at the clock
-   source's ten edges, because ngspice cuts its step to a tenth of the ramp
-   at each corner of a pulse and then only doubles it. A tone_off run at tt
-   with a smooth clock (a tanh of a sine, 146 ps edges, no corners) needed
-   927 time points for 400 ns against 2537, but with ``xtrtol=20`` its steps
+   At the loose options about 110 of the 153 time points of a 25 ns period
+   sat at the clock source's ten edges, because ngspice cuts its step to a
+   tenth of the ramp at each corner of a pulse and then only doubles it. A
+   smooth clock (a tanh of a sine, no corners) needed 927 time points for
+   400 ns against 2537, but at ``xtrtol=20`` and the default reltol its steps
    crossed whole clock edges, and the output went wrong in the 16th period
-   (400 ns runs, extracted core). The runs at ``xtrtol=7`` and 12 did not line
-   up with the pulse-clock run at any shift, and why was not traced. The pulse
-   source stays, so at these tolerances the accuracy at the edges rests on
-   its corners.
+   (400 ns runs, extracted core).
+
+   It was tried again at the accurate options, in 1.0 us tone_off runs at tt
+   (extracted core, the deck without the stopped ADC but with RA and RB
+   floating). The smooth clock rose and fell at the pulse's times, with the
+   same 120 ps from 10 to 90%. Period means are taken from 750 ns over ten phases of the
+   window, against the smooth clock at ``klu xtrtol=20 chgtol=1e-13
+   reltol=1e-5``. Time points and transient CPU are ngspice's own counts,
+   with about eight runs sharing the eight cores. The pulse row also holds
+   the difference between the two clocks' shapes.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Clock and options
+        - Transient CPU
+        - Time points
+        - Period means against the reference
+      * - pulse, ``klu xtrtol=20 reltol=1e-4``
+        - 864 s
+        - 20,234
+        - 0.22 to 0.29 LSB rms
+      * - smooth, ``klu xtrtol=20 reltol=1e-4``
+        - 896 s
+        - 16,589
+        - 0.57 to 0.79 LSB rms
+      * - smooth, ``klu xtrtol=20 chgtol=1e-13 reltol=1e-5``
+        - 1,096 s
+        - 22,668
+        - reference
+
+   The smooth clock took about a fifth fewer time points but more Newton
+   iterations in all (90,142 against 87,909), so it saved nothing. It was
+   0.8 LSB rms off its own reference, and 0.55 to 0.69 LSB rms off the pulse
+   clock's run at the same options. ngspice still stepped across the
+   source's edges. The step that holds an edge's midpoint was 213 ps long in the median at reltol 1e-4, and 149 ps
+   (up to 500 ps) in the reference. The clock input's charge is far under
+   chgtol, so the truncation error does not see an edge until the clock
+   generator's own nodes move. The pulse source stays, and with it the
+   accuracy at the edges rests on its corners.
 
 Clock generator from kit cells
    The clock generator was built from kit cells, whose netlists write every

@@ -120,6 +120,25 @@ Clock source without breakpoints
    generator's own nodes move. The pulse source stays, and with it the
    accuracy at the edges rests on its corners.
 
+Stopped ADC in tone_off
+   With DEM and MNC off the ADC is powered down, yet its rings and samplers
+   (814 devices) still cost tone_off a quarter of its transient. tone_off
+   now includes a bench-side top that leaves them out and keeps the V/I
+   converter as the output's load, while whole keeps the product top. The
+   sampler outputs are tied low in the deck, the level at which every
+   sampler latch settles within 2 ns of the start and stays. Without the rings, RA
+   and RB were held by nothing and drifted to 2.2 V, above VDDA, so the top
+   ties them low through 1 Mohm (the stopped rings hold them near 0.25 V).
+
+   In 1.0 us runs at tt at ``klu xtrtol=20 reltol=1e-4`` (extracted core,
+   pulse clock) the full deck took 1,160 s of transient, 88,158 iterations
+   and 20,234 time points. The deck without the rings took 864 s, 87,909
+   iterations and the same time points, with RA and RB floating and the two
+   runs sharing the machine alike. With the ties it took the same
+   iterations and points (941 s with more runs sharing). The period means
+   of both from 750 ns were within 0.003 LSB rms of the full deck's (0.0021
+   to 0.0027 over ten phases of the window).
+
 Clock generator from kit cells
    The clock generator was built from kit cells, whose netlists write every
    finger as a device, and it was 541 of the whole circuit's 3301 simulated

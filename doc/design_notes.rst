@@ -109,16 +109,23 @@ Clock source without breakpoints
         - 1,096 s
         - 22,668
         - reference
+      * - pulse, ``klu xtrtol=20 chgtol=1e-13 reltol=1e-5``
+        - 1,131 s
+        - 25,240
+        - 0.25 to 0.31 LSB rms
 
    The smooth clock took about a fifth fewer time points but more Newton
-   iterations in all (90,142 against 87,909), so it saved nothing. It was
-   0.8 LSB rms off its own reference, and 0.55 to 0.69 LSB rms off the pulse
-   clock's run at the same options. ngspice still stepped across the
-   source's edges. The step that holds an edge's midpoint was 213 ps long in the median at reltol 1e-4, and 149 ps
-   (up to 500 ps) in the reference. The clock input's charge is far under
-   chgtol, so the truncation error does not see an edge until the clock
-   generator's own nodes move. The pulse source stays, and with it the
-   accuracy at the edges rests on its corners.
+   iterations in all (90,142 against 87,909), so it saved nothing. It was 0.8
+   LSB rms off its own reference, and 0.55 to 0.69 LSB rms off the pulse
+   clock's run at the same options. ngspice still stepped across the source's
+   edges. The step that holds an edge's midpoint was 213 ps long in the median
+   at reltol 1e-4, and 149 ps (up to 500 ps) in the reference. The clock
+   input's charge is far under chgtol, so the truncation error does not see an
+   edge until the clock generator's own nodes move. The pulse clock at reltol
+   1e-4 was 0.02 to 0.03 LSB rms off the pulse clock's own reference run,
+   which had RA and RB tied (the ties moved the period means by under 0.001
+   LSB). The pulse source stays, and with it the accuracy at the edges rests
+   on its corners.
 
 Stopped ADC in tone_off
    With DEM and MNC off the ADC is powered down, yet its rings and samplers

@@ -119,13 +119,13 @@ Clock source without breakpoints
    LSB rms off its own reference, and 0.55 to 0.69 LSB rms off the pulse
    clock's run at the same options. ngspice still stepped across the source's
    edges. The step that holds an edge's midpoint was 213 ps long in the median
-   at reltol 1e-4, and 149 ps (up to 500 ps) in the reference. The clock
-   input's charge is far under chgtol, so the truncation error does not see an
-   edge until the clock generator's own nodes move. The pulse clock at reltol
-   1e-4 was 0.02 to 0.03 LSB rms off the pulse clock's own reference run,
-   which had RA and RB tied (the ties moved the period means by under 0.001
-   LSB). The pulse source stays, and with it the accuracy at the edges rests
-   on its corners.
+   at reltol 1e-4, and 149 ps (up to 500 ps) in the reference. The clock input
+   is two small gates, on which chgtol's 1e-14 C is several volts, so the
+   truncation error there cannot see an edge. It probably sees one only once
+   the clock generator's larger nodes move. The pulse clock at reltol 1e-4 was
+   0.02 to 0.03 LSB rms off the pulse clock's own reference run, which had RA
+   and RB tied (the ties moved the period means by under 0.001 LSB). The pulse
+   source stays, and with it the accuracy at the edges rests on its corners.
 
 Stopped ADC in tone_off
    With DEM and MNC off the ADC is powered down, yet its rings and samplers

@@ -122,16 +122,78 @@ Device bypass in ngspice
    wake run's time.
 
 Clock source without breakpoints
-   About 110 of the 153 time points of a 25 ns period sit at the clock
-   source's ten edges, because ngspice cuts its step to a tenth of the ramp
-   at each corner of a pulse and then only doubles it. A tone_off run at tt
-   with a smooth clock (a tanh of a sine, 146 ps edges, no corners) needed
-   927 time points for 400 ns against 2537, but with ``xtrtol=20`` its steps
+   At the loose options about 110 of the 153 time points of a 25 ns period
+   sat at the clock source's ten edges, because ngspice cuts its step to a
+   tenth of the ramp at each corner of a pulse and then only doubles it. A
+   smooth clock (a tanh of a sine, no corners) needed 927 time points for
+   400 ns against 2537, but at ``xtrtol=20`` and the default reltol its steps
    crossed whole clock edges, and the output went wrong in the 16th period
-   (400 ns runs, extracted core). The runs at ``xtrtol=7`` and 12 did not line
-   up with the pulse-clock run at any shift, and why was not traced. The pulse
-   source stays, so at these tolerances the accuracy at the edges rests on
-   its corners.
+   (400 ns runs, extracted core).
+
+   It was tried again at the accurate options, in 1.0 us tone_off runs at tt
+   (extracted core, the deck without the stopped ADC but with RA and RB
+   floating). The smooth clock rose and fell at the pulse's times, with the
+   same 120 ps from 10 to 90%. Period means are taken from 750 ns over ten phases of the
+   window, against the smooth clock at ``klu xtrtol=20 chgtol=1e-13
+   reltol=1e-5``. Time points and transient CPU are ngspice's own counts,
+   with about eight runs sharing the eight cores. The pulse row also holds
+   the difference between the two clocks' shapes.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Clock and options
+        - Transient CPU
+        - Time points
+        - Period means against the reference
+      * - pulse, ``klu xtrtol=20 reltol=1e-4``
+        - 864 s
+        - 20,234
+        - 0.22 to 0.29 LSB rms
+      * - smooth, ``klu xtrtol=20 reltol=1e-4``
+        - 896 s
+        - 16,589
+        - 0.57 to 0.79 LSB rms
+      * - smooth, ``klu xtrtol=20 chgtol=1e-13 reltol=1e-5``
+        - 1,096 s
+        - 22,668
+        - reference
+      * - pulse, ``klu xtrtol=20 chgtol=1e-13 reltol=1e-5``
+        - 1,131 s
+        - 25,240
+        - 0.25 to 0.31 LSB rms
+
+   The smooth clock took about a fifth fewer time points but more Newton
+   iterations in all (90,142 against 87,909), so it saved nothing. It was 0.8
+   LSB rms off its own reference, and 0.55 to 0.69 LSB rms off the pulse
+   clock's run at the same options. ngspice still stepped across the source's
+   edges. The step that holds an edge's midpoint was 213 ps long in the median
+   at reltol 1e-4, and 149 ps (up to 500 ps) in the reference. The clock input
+   is two small gates, on which chgtol's 1e-14 C is several volts, so the
+   truncation error there cannot see an edge. It probably sees one only once
+   the clock generator's larger nodes move. The pulse clock at reltol 1e-4 was
+   0.02 to 0.03 LSB rms off the pulse clock's own reference run, which had RA
+   and RB tied (the ties moved the period means by under 0.001 LSB). The pulse
+   source stays, and with it the accuracy at the edges rests on its corners.
+
+Stopped ADC in tone_off
+   With DEM and MNC off the ADC is powered down, yet its rings and samplers
+   (814 devices) still cost tone_off a quarter of its transient. tone_off
+   now includes a bench-side top that leaves them out and keeps the V/I
+   converter as the output's load, while whole keeps the product top. The
+   sampler outputs are tied low in the deck, the level at which every
+   sampler latch settles within 2 ns of the start and stays. Without the rings, RA
+   and RB were held by nothing and drifted to 2.2 V, above VDDA, so the top
+   ties them low through 1 Mohm (the stopped rings hold them near 0.25 V).
+
+   In 1.0 us runs at tt at ``klu xtrtol=20 reltol=1e-4`` (extracted core,
+   pulse clock) the full deck took 1,160 s of transient, 88,158 iterations
+   and 20,234 time points. The deck without the rings took 864 s, 87,909
+   iterations and the same time points, with RA and RB floating and the two
+   runs sharing the machine alike. With the ties it took the same
+   iterations and points (941 s with more runs sharing). The period means
+   of both from 750 ns were within 0.003 LSB rms of the full deck's (0.0021
+   to 0.0027 over ten phases of the window).
 
 Clock generator from kit cells
    The clock generator was built from kit cells, whose netlists write every

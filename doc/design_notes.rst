@@ -85,19 +85,19 @@ Sign-off options that missed the output by over an LSB
         - ss_cold
         - ff_hot
       * - ``xtrtol=20 reltol=1e-4``
-        - TT_C2
+        - 0.027 to 0.034 LSB, 1704 s, 24,309 points
         - 0.084 to 0.098 LSB, 1383 s, 23,449 points
         - 0.028 to 0.037 LSB, 1679 s, 24,284 points
       * - ``xtrtol=7 reltol=3e-4``
-        - TT_C1
+        - 0.041 to 0.046 LSB, 1655 s, 23,862 points
         - 0.19 to 0.22 LSB, 1357 s, 22,945 points
         - 0.056 to 0.070 LSB, 1591 s, 23,104 points
       * - ``xtrtol=5 reltol=5e-4``
-        - not run
+        - stopped to free the machine
         - 0.28 to 0.36 LSB, 1359 s, 20,035 points
-        - stopped to free memory
+        - stopped to free the machine
       * - reference
-        - TT_REF
+        - 2061 s, 30,267 points
         - 1727 s, 28,557 points
         - 2461 s, 28,960 points
 
@@ -107,9 +107,13 @@ Sign-off options that missed the output by over an LSB
    lay 0.063 to 0.091 LSB from the reference and 0.10 to 0.12 LSB from the
    chosen options, so at ss_cold the simulator leaves about 0.1 LSB rms of
    doubt whichever tight run is taken as true. Error of this kind is
-   noise-like and only lowers SNDR and SFDR. The review's own runs at tt put
-   today's options at 1.31 to 2.49 LSB and ``xtrtol=20 reltol=1e-4`` at
-   0.03 LSB, at 2.38 times the CPU time.
+   noise-like and only lowers SNDR and SFDR. At tt the runs took exactly the
+   time points of the review's runs of the same deck, which put the old
+   options at 1.31 to 2.49 LSB and ``xtrtol=20 reltol=1e-4`` at 2.38 times
+   their CPU time. The bench's candidates that failed were stopped where the
+   machine was short of memory, so at ff_hot and tt the bench ended without
+   its printed table and the figures above were taken from its runs' files
+   with its own functions.
 
 Device bypass in ngspice
    The sign-off options once held ``bypass=1``, which lets ngspice keep a

@@ -40,6 +40,40 @@ module zinmnc_cosim #(
     tone_index <= tone_index + 7'd1;
   end
 
+  // segment shift
+  // A segment of a split record plays the tone shift samples ahead of a single run, read from
+  // tone_start.txt in the run folder. Its LFSR is stepped shift samples ahead once, between two
+  // clk40 edges after reset, so the DEM makes the single run's choices at every sample. The
+  // shift taken is written back to tone_shift.txt for the runner to check.
+  integer tone_shift = 0;
+
+  initial begin : shift
+    integer file;
+    integer count;
+    integer step;
+    if (TONE) begin
+      file = $fopen("tone_start.txt", "r");
+      if (file != 0) begin
+        count = $fscanf(file, "%d", tone_shift);
+        $fclose(file);
+        if (count != 1 || tone_shift < 0) begin
+          $display("zinmnc_cosim: tone_start.txt holds no sample count");
+          $finish;
+        end
+        tone_index = tone_shift[6:0];
+        wait (u_engine.rst40_n === 1'b0);
+        wait (u_engine.rst40_n === 1'b1);
+        @(negedge ctrl[1]);
+        for (step = 0; step < 27 * tone_shift; step = step + 1)
+          u_engine.u_lfsr.state = {u_engine.u_lfsr.state[29:0],
+                                   u_engine.u_lfsr.state[30] ^ u_engine.u_lfsr.state[27]};
+        file = $fopen("tone_shift.txt", "w");
+        $fdisplay(file, "%0d %h", tone_shift, u_engine.u_lfsr.state);
+        $fclose(file);
+      end
+    end
+  end
+
   wire [9:0] d_engine = TONE ? tone_d : d;
 
   mnc_engine #(.COEF_FILE(COEF_FILE)) u_engine (

@@ -38,10 +38,10 @@ def run_model(model, params_path, folder):
     return folder / "tone_off.vout.txt"
 
 
-def figures(model, params_path, folder):
-    """Model SNDR and SFDR over tone_off's own record."""
+def figures(model, params_path, folder, start=RECORD_START):
+    """Model SNDR and SFDR over tone_off's own record, from start."""
     vout = run_model(model, params_path, Path(folder))
-    return waveform_figures(vout, RECORD_START, FS, PERIODS)
+    return waveform_figures(vout, start, FS, PERIODS)
 
 
 def main(argv=None):

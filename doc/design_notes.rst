@@ -105,6 +105,15 @@ Memory of parallel sign-off runs
    failed run. CI now starts no more runs at a time than the free memory holds
    at 2.6 GB a run.
 
+Joined tone record one rounding short
+   The first record joined from four synthetic segments ended a rounding
+   step before the spectrum's last window edge, and the spectrum refused it.
+   Each piece's end had been taken from its own segment's start, and the
+   joined waveform was written with 16 significant digits, so its last time
+   did not read back as the edge. The pieces' ends are now set from the
+   record start exactly as the spectrum sets its edges, and the joined
+   waveform keeps 17 digits.
+
 Correlator clamp compared unsigned
    The first correlator step clamped its scaled increment with a comparison
    against a cast concatenation, which SystemVerilog treats as unsigned, so

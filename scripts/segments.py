@@ -254,6 +254,11 @@ def compare(args):
     print(f"periods = {len(single)}")
     print(f"rms_lsb = {math.sqrt(np.mean(difference ** 2)):.4f}")
     print(f"max_lsb = {np.max(np.abs(difference)):.4f}")
+    first = 0
+    for segment in load_plan(args.joined):
+        part = difference[first:first + segment.periods]
+        print(f"rms_lsb_{segment.index} = {math.sqrt(np.mean(part ** 2)):.4f}")
+        first += segment.periods
 
 
 def main(argv=None):

@@ -222,6 +222,64 @@ class Outputs(unittest.TestCase):
         np.testing.assert_allclose(segments.period_means(self.folder.name), np.arange(8) + 0.5, atol=1e-9)
 
 
+class Compare(unittest.TestCase):
+    def write_run(self, name, count, warmup, periods=8):
+        folder = Path(self.folder.name) / name
+        parts = segments.plan(folder, START, periods, count, warmup)
+        for part in parts:
+            Path(part.folder).mkdir(parents=True)
+            time = np.linspace(0.0, part.end() + 1e-9, 777)
+            level = 1e-3 * np.sin(time / T)
+            segments.write_waveform(Path(part.folder) / "vout.txt", time, level)
+        (folder / "plan.json").write_text(json.dumps([segments.asdict(part) for part in parts]))
+        return folder
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def compare(self, single, joined):
+        out = io.StringIO()
+        with redirect_stdout(out):
+            code = segments.main(["compare", "--single", str(single), "--joined", str(joined), "--lsb", "1e-3"])
+        return code, dict(line.split(" = ") for line in out.getvalue().splitlines())
+
+    def test_step_in_the_second_segment(self):
+        # the same waveform on each run's own time axis, 2 LSB higher in the second segment
+        single = Path(self.folder.name) / "single"
+        parts = segments.plan(single, START, 8, 1, 0)
+        Path(parts[0].folder).mkdir(parents=True)
+        time = np.linspace(0.0, parts[0].end() + 1e-9, 20001)
+        segments.write_waveform(Path(parts[0].folder) / "vout.txt", time, np.zeros_like(time))
+        (single / "plan.json").write_text(json.dumps([segments.asdict(part) for part in parts]))
+        joined = Path(self.folder.name) / "joined"
+        parts = segments.plan(joined, START, 8, 2, 2)
+        for part, level in zip(parts, (0.0, -2e-3)):
+            Path(part.folder).mkdir(parents=True)
+            time = np.linspace(0.0, part.end() + 1e-9, 999)
+            segments.write_waveform(Path(part.folder) / "vout.txt", time, np.full_like(time, level))
+        (joined / "plan.json").write_text(json.dumps([segments.asdict(part) for part in parts]))
+        code, figures = self.compare(single, joined)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(float(figures["rms_lsb"]), 2 ** 0.5, delta=1e-4)
+        self.assertAlmostEqual(float(figures["max_lsb"]), 2.0, delta=1e-4)
+        self.assertAlmostEqual(float(figures["rms_lsb_0"]), 0.0, delta=1e-4)
+        self.assertAlmostEqual(float(figures["rms_lsb_1"]), 2.0, delta=1e-4)
+
+    def test_records_of_different_length_fail(self):
+        single = self.write_run("single", 1, 0, periods=16)
+        joined = self.write_run("joined", 2, 2, periods=8)
+        code, _ = self.compare(single, joined)
+        self.assertEqual(code, 1)
+
+    def test_missing_plan_fails(self):
+        single = self.write_run("single", 1, 0)
+        code, _ = self.compare(single, Path(self.folder.name) / "nothing")
+        self.assertEqual(code, 1)
+
+
 class Whole(unittest.TestCase):
     def test_missing_environment_fails(self):
         saved = {name: value for name, value in os.environ.items() if name.startswith("SIGNOFF_")}

@@ -166,6 +166,20 @@ and 61.91 and 61.52 dB from the model at tt and ss_cold, agree_db 8.65 and 7.69 
 sits near ideal quantisation, and the error that the transistors add at tt and ss_cold
 is in no block parameter.
 
+whole and tone_off split their 128 periods into segments (4 by default) that run side by
+side, each its own ngspice run from reset in its own folder (scripts/segments.py). The
+segment runner writes a sample shift to tone_start.txt there, and the tone wrapper starts
+its data source at that sample and steps the DEM's LFSR as far ahead after reset, so a
+segment plays the tone and makes the DEM choices that a single run makes at the same
+samples. Every segment after the first first plays a few samples of the tone before its
+own (`--warmup`, 4 by default). The pieces are joined on the single run's time axis into
+vout.txt, whole also joins the ADC codes into r.txt and takes its power over the record
+from the supply currents, and both print each segment's transient CPU time and the sum
+(tran_cpu_s). In CI every ngspice run of these benches holds one slot of the pool that
+ZINMNC_SLOTS names (scripts/slots.py), and `.ci/run` sizes the pool and signoff's jobs
+from one count, so no more runs go at once than cores and memory allow. A hand run takes
+up to `--jobs` segments at once.
+
 The mnc bench (`make mnc`, corners/by_hand.toml) makes the block runs and then runs the
 model through the foreground toggle from zero coefficients and a -1 dBFS sine with
 background adaptation. It is not in CI, because five samples at three corners cost about

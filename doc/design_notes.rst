@@ -529,3 +529,15 @@ ngspice vectors across analyses
    A vector made before a ``dc`` sweep is not visible in the sweep's plot, so
    the first vi_range run stopped. The results now pass between analyses in
    shell variables.
+
+ADC codes of a later segment
+   In a whole run of 16 periods split into two segments of 8 (tt,
+   ``klu xtrtol=20 reltol=1e-4``, extracted core), the first segment's eight
+   ADC codes equal the single run's, while the second segment's follow the
+   tone but differ by up to 60 counts (27.6 counts rms). The output itself
+   agrees within 0.04 LSB rms there. The rings run freely from time zero, so
+   the phase that each sample's quantization starts from is analog state
+   that a segment from reset cannot inherit. A sine fit leaves 14 to 20
+   counts rms in either record, so the two sets of codes are two draws of
+   the same quantization error, and adc_sndr_db from joined codes is read
+   as such.

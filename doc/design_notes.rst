@@ -539,5 +539,5 @@ ADC codes of a later segment
    the phase that each sample's quantization starts from is analog state
    that a segment from reset cannot inherit. A sine fit leaves 14 to 20
    counts rms in either record, so the two sets of codes are two draws of
-   the same quantization error, and adc_sndr_db from joined codes is read
-   as such.
+   the same quantization error. adc_sndr_db from joined codes therefore
+   measures the same ADC, but not from the single run's codes.

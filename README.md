@@ -178,7 +178,11 @@ from the supply currents, and both print each segment's transient CPU time and t
 (tran_cpu_s). In CI every ngspice run of these benches holds one slot of the pool that
 ZINMNC_SLOTS names (scripts/slots.py), and `.ci/run` sizes the pool and signoff's jobs
 from one count, so no more runs go at once than cores and memory allow. A hand run takes
-up to `--jobs` segments at once.
+up to `--jobs` segments at once. In a hand run of whole at tt (`klu xtrtol=20 reltol=1e-4`,
+extracted core, record from 750 ns), 16 periods as two segments of 8 gave period means
+within 0.027 LSB rms (0.069 LSB at most) of one 16-period run, for 1402 and 1584 CPU-s of
+transient against 1769 CPU-s. The second segment's ADC codes differ from the single run's
+by the rings' own quantization error (design notes).
 
 The mnc bench (`make mnc`, corners/by_hand.toml) makes the block runs and then runs the
 model through the foreground toggle from zero coefficients and a -1 dBFS sine with

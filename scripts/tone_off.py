@@ -53,8 +53,6 @@ def main(argv=None):
         print(f"sndr_db = {sndr:.3f}")
         print(f"sfdr_db = {sfdr:.3f}")
         sys.stdout.flush()
-
-        # The segments' CPU is in their own logs, so the children's time starts here.
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         with slots.slot():
             params = block_params.collect(folder / "blocks", header, netlist, os.environ["SIGNOFF_CORNER"],

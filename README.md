@@ -171,7 +171,7 @@ side, each its own ngspice run from reset in its own folder (scripts/segments.py
 segment runner writes a sample shift to tone_start.txt there, and the tone wrapper starts
 its data source at that sample and steps the DEM's LFSR as far ahead after reset, so a
 segment plays the tone and makes the DEM choices that a single run makes at the same
-samples. Every segment after the first first plays a few samples of the tone before its
+samples. Every later segment first plays a few samples of the tone before its
 own (`--warmup`, 4 by default). The pieces are joined on the single run's time axis into
 vout.txt, whole also joins the ADC codes into r.txt and takes its power over the record
 from the supply currents, and both print each segment's transient CPU time and the sum

@@ -8,8 +8,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import slots  # noqa: E402
 from wavefile import MeasureError  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -17,8 +19,16 @@ class DeckError(MeasureError):
     pass
 
 
-def expand(path, depth=0):
-    """The deck's lines with every .include written out in place, relative to its own file."""
+# Lines after which ngspice goes on with results that are worth nothing, as signoff judges a
+# plain deck's log.
+FAILED = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small"
+                    r"|no such command|is not a valid .* line, ignored|^undefined parameter|unable to open input file"
+                    r"|^too (few|many) parameters for subcircuit|^warning from checkvalid|^warning: (upper|lower) limit"
+                    r"|^warning : ic on non-existent node", re.IGNORECASE | re.MULTILINE)
+
+
+def expand(path, root=ROOT, depth=0):
+    """The deck's lines with every .include written out in place, relative to its own file or to $ROOT."""
     path = Path(path)
     if depth > 8:
         raise DeckError(f"{path}: includes nest too deep")
@@ -30,7 +40,10 @@ def expand(path, depth=0):
     for line in lines:
         words = line.split()
         if words and words[0].lower() == ".include":
-            result += expand(path.parent / words[1].strip("'\""), depth + 1)
+            name = words[1].strip("'\"")
+            if name.startswith("$ROOT/"):
+                name = str(Path(root) / name[len("$ROOT/"):])
+            result += expand(path.parent / name, root, depth + 1)
         else:
             result.append(line)
     return result
@@ -126,7 +139,7 @@ def cosim_links(lines, folder, root):
 
 def build(deck, header, netlist, folder, root):
     """Deck text for ngspice in folder: header, cells, the kit cells it uses and the deck's circuit."""
-    lines = expand(deck)
+    lines = expand(deck, root)
     title, body = lines[0], lines[1:]
     try:
         cell_lines = Path(netlist).read_text().splitlines()
@@ -147,7 +160,38 @@ def run(deck_text, folder, name):
     with open(log, "w") as stream:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT).returncode
     text = log.read_text()
-    if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+    if status != 0 or FAILED.search(text):
         tail = "\n".join(text.splitlines()[-15:])
         raise DeckError(f"{name} run failed (exit {status}), {log}:\n{tail}")
     return text
+
+
+def transient_seconds(text, where):
+    """Transient CPU seconds from an ngspice log that ran rusage trantime."""
+    found = re.findall(r"Transient analysis time\s*=\s*(\S+)", text)
+    if not found:
+        raise DeckError(f"{where} gives no transient analysis time")
+    return float(found[-1])
+
+
+def run_in_slot(deck, outputs, folder=None, name="run"):
+    """Runs a bench deck in signoff's run folder, holding one slot of the pool.
+
+    Returns the transient CPU seconds once the run has written every file in outputs. Outputs of
+    an earlier run are removed first, so that a run which writes nothing cannot pass on them.
+    """
+    missing = [variable for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(variable)]
+    if folder is None and not os.environ.get("SIGNOFF_DIR"):
+        missing.append("SIGNOFF_DIR")
+    if missing:
+        raise DeckError(f"{', '.join(missing)} not set")
+    folder = Path(folder or os.environ["SIGNOFF_DIR"])
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    text = build(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, ROOT)
+    with slots.slot():
+        log = run(text, folder, name)
+    absent = [output for output in outputs if not (folder / output).is_file()]
+    if absent:
+        raise DeckError(f"the {name} run wrote no {', '.join(absent)} in {folder}")
+    return transient_seconds(log, folder / f"{name}.log")

@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
@@ -166,12 +165,9 @@ def cpu_seconds(segment):
     """Transient CPU seconds from the segment's ngspice log."""
     path = Path(segment.folder) / "run.log"
     try:
-        found = re.findall(r"Transient analysis time\s*=\s*(\S+)", path.read_text())
+        return command_deck.transient_seconds(path.read_text(), path)
     except OSError as error:
         raise SegmentError(f"cannot read {path}: {error.strerror}") from None
-    if not found:
-        raise SegmentError(f"{path} gives no transient analysis time")
-    return float(found[-1])
 
 
 def piece(time, value, first, last):

@@ -46,6 +46,12 @@ class Build(unittest.TestCase):
         self.assertIn('sim_args=["./cosim0_logic"]', text)
         self.assertTrue((run / "cosim0_logic").is_symlink())
 
+    def test_include_under_root(self):
+        (self.root / "benches/bits.inc").write_text("vbit b 0 pwl(0 0 1n {vddd})\n")
+        (self.root / "benches/rooted.sp").write_text("title\n.include $ROOT/benches/bits.inc\n.end\n")
+        text = command_deck.build(self.root / "benches/rooted.sp", "h", self.netlist, self.root, self.root)
+        self.assertIn("vbit b 0 pwl(0 0 1n {vddd})", text.splitlines())
+
     def test_missing_include_fails(self):
         (self.root / "benches/bad.sp").write_text("title\n.include ../spice/none.sp\n.end\n")
         with self.assertRaises(command_deck.DeckError):

@@ -57,85 +57,10 @@ cclk40 clk40 0 20f
 set num_threads=1
 option klu
 tran 50p 610n
-let trelease = 10.4n
-
-* rising crossings of stage 0 in each ring
-* A crossing counts only after the difference has been below -0.1 V, because the two sides
-* sit together near 0 V in PD and their numerical noise would count as edges.
-let diff = v(pa0) - v(na0)
-let crossa = vector(400)
-let counta = 0
-let armed = 0
-let i = 1
-while i lt length(diff)
-  if diff[i] lt -0.1
-    let armed = 1
-  end
-  if armed gt 0 and diff[i-1] le 0 and diff[i] gt 0 and time[i] gt trelease
-    let crossa[counta] = time[i-1] - diff[i-1] * (time[i] - time[i-1]) / (diff[i] - diff[i-1])
-    let counta = counta + 1
-    let armed = 0
-  end
-  let i = i + 1
-end
-let diff = v(pb0) - v(nb0)
-let crossb = vector(400)
-let countb = 0
-let armed = 0
-let i = 1
-while i lt length(diff)
-  if diff[i] lt -0.1
-    let armed = 1
-  end
-  if armed gt 0 and diff[i-1] le 0 and diff[i] gt 0 and time[i] gt trelease
-    let crossb[countb] = time[i-1] - diff[i-1] * (time[i] - time[i-1]) / (diff[i] - diff[i-1])
-    let countb = countb + 1
-    let armed = 0
-  end
-  let i = i + 1
-end
-
-* last period more than 5% off the final one
-* The final period is the mean of the last five, and the five before must agree within 1%,
-* otherwise the run is too short to call anything final.
-let last = counta - 1
-let finala = (crossa[last] - crossa[last-5]) / 5
-let beforea = (crossa[last-5] - crossa[last-10]) / 5
-let starta = crossa[1] - trelease
-let k = 1
-while k le last
-  let period = crossa[k] - crossa[k-1]
-  if abs(period / finala - 1) gt 0.05
-    let starta = crossa[k] - trelease
-  end
-  let k = k + 1
-end
-let last = countb - 1
-let finalb = (crossb[last] - crossb[last-5]) / 5
-let beforeb = (crossb[last-5] - crossb[last-10]) / 5
-let startb = crossb[1] - trelease
-let k = 1
-while k le last
-  let period = crossb[k] - crossb[k-1]
-  if abs(period / finalb - 1) gt 0.05
-    let startb = crossb[k] - trelease
-  end
-  let k = k + 1
-end
-
-let drift = abs(beforea / finala - 1) + abs(beforeb / finalb - 1)
-if counta gt 20 and countb gt 20 and drift lt 0.01
-  let start_us = starta * 1e6
-  if startb gt starta
-    let start_us = startb * 1e6
-  end
-  let f_final_a_mhz = 1e-6 / finala
-  let f_final_b_mhz = 1e-6 / finalb
-  print start_us f_final_a_mhz f_final_b_mhz
-else
-  echo "rings not settled within the run"
-  print counta countb drift
-end
+set wr_singlescale
+set wr_vecnames
+wrdata rings.txt v(pa0) v(na0) v(pb0) v(nb0)
+rusage totiter trantime
 quit
 .endc
 .end

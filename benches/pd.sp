@@ -83,15 +83,15 @@ cloadn outn 0 0.5p
 cclk40 clk40 0 50f
 
 .tran 0.5n 600n
-.meas tran ia avg i(vdda) from=400n to=600n
-.meas tran id avg i(vdrv) from=400n to=600n
-.meas tran idd_ua param='-(ia + id) * 1e6'
 
 .control
 set num_threads=1
 save i(vdda) i(vdrv)
 run
-* Batch ngspice runs a deck with .meas lines a second time unless the script quits.
+set wr_singlescale
+set wr_vecnames
+wrdata supply.txt i(vdda) i(vdrv)
+rusage totiter trantime
 quit
 .endc
 .end

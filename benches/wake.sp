@@ -67,6 +67,7 @@ set num_threads=1
 option klu
 tran 50p 1.21u 0 200p
 wrdata wake.txt v(outp) v(outn) v(vdda)
+rusage totiter trantime
 quit
 .endc
 

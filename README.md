@@ -184,6 +184,15 @@ within 0.027 LSB rms (0.069 LSB at most) of one 16-period run, for 1402 and 1584
 transient against 1769 CPU-s. The second segment's ADC codes differ from the single run's
 by the rings' own quantization error (design notes).
 
+launch, wake, adc_start and pd are command benches as well, so that their ngspice runs hold a
+slot too. scripts/pooled.py builds each plain deck on signoff's header and cell netlist, runs
+it in the bench's run folder and then calls the deck's own measurement script on the file it
+wrote: scripts/launch_margin.py, scripts/settle.py, scripts/ring_start.py (the later of the two
+rings' start-up) and scripts/supply_current.py (the mean current of VDDA and VDDDRV over the
+window). Each also prints its transient CPU seconds (tran_cpu_s). corners/by_hand.toml runs the
+same decks as plain decks with the same scripts as post. In CI the pool alone bounds the heavy
+runs, and the macro's signoff jobs only bound how many benches can wait for a slot.
+
 The mnc bench (`make mnc`, corners/by_hand.toml) makes the block runs and then runs the
 model through the foreground toggle from zero coefficients and a -1 dBFS sine with
 background adaptation. It is not in CI, because five samples at three corners cost about
@@ -286,9 +295,9 @@ source without corners let the steps cross whole edges and gave wrong outputs (d
 notes), and an earlier record start costs SNDR at ff_hot, so neither is used. Looser
 vntol and abstol saved nothing in a 500 ns tone_off run, and ngspice's device bypass
 changed a 200 ns tone_off run's output by up to 82 mV, so it is not used. `.ci/run`
-prints every run's transient CPU time at its end. The wake and adc_start decks print none;
-from their files' times each wake run took 14 to 15 minutes and each adc_start run 6 to 7
-minutes on one thread, against budgets of 5 CPU-min each.
+prints every run's transient CPU time at its end. The wake and adc_start decks printed none
+in that run; from their files' times each wake run took 14 to 15 minutes and each adc_start
+run 6 to 7 minutes on one thread, against budgets of 5 CPU-min each.
 
 The whole list of what is not yet met or not yet built is `signoff/pending`, which CI
 prints.

@@ -541,3 +541,19 @@ ADC codes of a later segment
    counts rms in either record, so the two sets of codes are two draws of
    the same quantization error. adc_sndr_db from joined codes therefore
    measures the same ADC, but not from the single run's codes.
+
+Sign-off runs
+-------------
+
+Power-down current off by the first step
+   The pd bench, once a command bench, gave 0.155598 uA at tt against the
+   plain deck's 0.155308 uA (configuration options, extracted core). The
+   plain deck rerun with a wrdata line gave 0.155308 uA from its own .meas
+   and 0.155598 uA from scripts/supply_current.py on the same points, so the
+   run was the same. ngspice's ``.meas avg`` began at the point 5 ps after
+   400 ns and averaged over the rest of the window, which reproduces its
+   figure exactly. The 400 ns point is written as 400 ns but evidently lies
+   a rounding error below ``from``. The driver supply's current swings by
+   tens of microamps from one time point to the next around its 0.1 uA
+   mean, so that one dropped step moves the figure by 0.3%. The script
+   integrates from exactly 400 ns and keeps the step.

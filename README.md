@@ -191,7 +191,10 @@ wrote: scripts/launch_margin.py, scripts/settle.py, scripts/ring_start.py (the l
 rings' start-up) and scripts/supply_current.py (the mean current of VDDA and VDDDRV over the
 window). Each also prints its transient CPU seconds (tran_cpu_s). corners/by_hand.toml runs the
 same decks as plain decks with the same scripts as post. In CI the pool alone bounds the heavy
-runs, and the macro's signoff jobs only bound how many benches can wait for a slot.
+runs, and the macro's signoff jobs only bound how many benches can wait for a slot. Run by
+hand at tt with the configuration's options and the extracted core, launch, wake and adc_start
+printed their plain decks' figures to the last digit (10.290 and 15.314 ns, 0.65 us, 0.223732
+us), and pd gave 0.155598 against 0.155308 uA for a reason given in the design notes.
 
 The mnc bench (`make mnc`, corners/by_hand.toml) makes the block runs and then runs the
 model through the foreground toggle from zero coefficients and a -1 dBFS sine with

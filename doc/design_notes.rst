@@ -220,6 +220,15 @@ Memory of parallel sign-off runs
    failed run. CI now starts no more runs at a time than the free memory holds
    at 2.6 GB a run.
 
+Joined tone record one rounding short
+   The first record joined from four synthetic segments ended a rounding
+   step before the spectrum's last window edge, and the spectrum refused it.
+   Each piece's end had been taken from its own segment's start, and the
+   joined waveform was written with 16 significant digits, so its last time
+   did not read back as the edge. The pieces' ends are now set from the
+   record start exactly as the spectrum sets its edges, and the joined
+   waveform keeps 17 digits.
+
 Correlator clamp compared unsigned
    The first correlator step clamped its scaled increment with a comparison
    against a cast concatenation, which SystemVerilog treats as unsigned, so
@@ -635,3 +644,31 @@ ngspice vectors across analyses
    A vector made before a ``dc`` sweep is not visible in the sweep's plot, so
    the first vi_range run stopped. The results now pass between analyses in
    shell variables.
+
+ADC codes of a later segment
+   In a whole run of 16 periods split into two segments of 8 (tt,
+   ``klu xtrtol=20 reltol=1e-4``, extracted core), the first segment's eight
+   ADC codes equal the single run's, while the second segment's follow the
+   tone but differ by up to 60 counts (27.6 counts rms). The output itself
+   agrees within 0.04 LSB rms there. The rings run freely from time zero, so
+   the phase that each sample's quantization starts from is analog state
+   that a segment from reset cannot inherit. A sine fit leaves 14 to 20
+   counts rms in either record, so the two sets of codes are two draws of
+   the same quantization error. adc_sndr_db from joined codes therefore
+   measures the same ADC, but not from the single run's codes.
+
+Sign-off runs
+-------------
+
+Power-down current off by the first step
+   The pd bench, once a command bench, gave 0.155598 uA at tt against the
+   plain deck's 0.155308 uA (configuration options, extracted core). The
+   plain deck rerun with a wrdata line gave 0.155308 uA from its own .meas
+   and 0.155598 uA from scripts/supply_current.py on the same points, so the
+   run was the same. ngspice's ``.meas avg`` began at the point 5 ps after
+   400 ns and averaged over the rest of the window, which reproduces its
+   figure exactly. The 400 ns point is written as 400 ns but evidently lies
+   a rounding error below ``from``. The driver supply's current swings by
+   tens of microamps from one time point to the next around its 0.1 uA
+   mean, so that one dropped step moves the figure by 0.3%. The script
+   integrates from exactly 400 ns and keeps the step.

@@ -166,6 +166,36 @@ and 61.91 and 61.52 dB from the model at tt and ss_cold, agree_db 8.65 and 7.69 
 sits near ideal quantisation, and the error that the transistors add at tt and ss_cold
 is in no block parameter.
 
+whole and tone_off split their 128 periods into segments (4 by default) that run side by
+side, each its own ngspice run from reset in its own folder (scripts/segments.py). The
+segment runner writes a sample shift to tone_start.txt there, and the tone wrapper starts
+its data source at that sample and steps the DEM's LFSR as far ahead after reset, so a
+segment plays the tone and makes the DEM choices that a single run makes at the same
+samples. Every later segment first plays a few samples of the tone before its
+own (`--warmup`, 4 by default). The pieces are joined on the single run's time axis into
+vout.txt, whole also joins the ADC codes into r.txt and takes its power over the record
+from the supply currents, and both print each segment's transient CPU time and the sum
+(tran_cpu_s). In CI every ngspice run of these benches holds one slot of the pool that
+ZINMNC_SLOTS names (scripts/slots.py), and `.ci/run` sizes the pool and signoff's jobs
+from one count, so no more runs go at once than cores and memory allow. A hand run takes
+up to `--jobs` segments at once. In a hand run of whole at tt (`klu xtrtol=20 reltol=1e-4`,
+extracted core, record from 750 ns), 16 periods as two segments of 8 gave period means
+within 0.027 LSB rms (0.069 LSB at most) of one 16-period run, for 1402 and 1584 CPU-s of
+transient against 1769 CPU-s. The second segment's ADC codes differ from the single run's
+by the rings' own quantization error (design notes).
+
+launch, wake, adc_start and pd are command benches as well, so that their ngspice runs hold a
+slot too. scripts/pooled.py builds each plain deck on signoff's header and cell netlist, runs
+it in the bench's run folder and then calls the deck's own measurement script on the file it
+wrote: scripts/launch_margin.py, scripts/settle.py, scripts/ring_start.py (the later of the two
+rings' start-up) and scripts/supply_current.py (the mean current of VDDA and VDDDRV over the
+window). Each also prints its transient CPU seconds (tran_cpu_s). corners/by_hand.toml runs the
+same decks as plain decks with the same scripts as post. In CI the pool alone bounds the heavy
+runs, and the macro's signoff jobs only bound how many benches can wait for a slot. Run by
+hand at tt with the configuration's options and the extracted core, launch, wake and adc_start
+printed their plain decks' figures to the last digit (10.290 and 15.314 ns, 0.65 us, 0.223732
+us), and pd gave 0.155598 against 0.155308 uA for a reason given in the design notes.
+
 The mnc bench (`make mnc`, corners/by_hand.toml) makes the block runs and then runs the
 model through the foreground toggle from zero coefficients and a -1 dBFS sine with
 background adaptation. It is not in CI, because five samples at three corners cost about
@@ -268,9 +298,9 @@ source without corners let the steps cross whole edges and gave wrong outputs (d
 notes), and an earlier record start costs SNDR at ff_hot, so neither is used. Looser
 vntol and abstol saved nothing in a 500 ns tone_off run, and ngspice's device bypass
 changed a 200 ns tone_off run's output by up to 82 mV, so it is not used. `.ci/run`
-prints every run's transient CPU time at its end. The wake and adc_start decks print none;
-from their files' times each wake run took 14 to 15 minutes and each adc_start run 6 to 7
-minutes on one thread, against budgets of 5 CPU-min each.
+prints every run's transient CPU time at its end. The wake and adc_start decks printed none
+in that run; from their files' times each wake run took 14 to 15 minutes and each adc_start
+run 6 to 7 minutes on one thread, against budgets of 5 CPU-min each.
 
 The whole list of what is not yet met or not yet built is `signoff/pending`, which CI
 prints.

@@ -29,12 +29,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("deck", help="plain bench deck")
     parser.add_argument("--writes", action="append", default=[], help="file the deck must write in the run folder")
+    parser.add_argument("--priority", type=float, default=slots.DEFAULT, help="slot priority, higher for a longer run")
     args = parser.parse_args(own)
     if not measurement:
         print("pooled: no measurement command after --", file=sys.stderr)
         return 1
     try:
-        seconds = command_deck.run_in_slot(args.deck, args.writes)
+        seconds = command_deck.run_in_slot(args.deck, args.writes, priority=args.priority)
     except (MeasureError, slots.SlotError) as error:
         print(f"pooled: {error}", file=sys.stderr)
         return 1

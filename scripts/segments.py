@@ -87,21 +87,21 @@ def prepare(segment, text, fs=FS):
     return with_stop(text, segment.end(fs) + TAIL)
 
 
-def run_one(segment, text):
-    with slots.slot():
+def run_one(segment, text, priority):
+    with slots.slot(priority):
         return command_deck.run(text, segment.folder, "run")
 
 
-def run(deck, header, netlist, segments, jobs, fs=FS):
+def run(deck, header, netlist, segments, jobs, fs=FS, priority=slots.DEFAULT):
     """Runs every segment, at most jobs at once by hand, or as the slot pool allows in CI."""
     texts = []
     for segment in segments:
         Path(segment.folder).mkdir(parents=True, exist_ok=True)
         texts.append(prepare(segment, command_deck.build(deck, header, netlist, segment.folder, ROOT), fs))
-    workers = len(segments) if slots.pool() is not None else max(1, min(jobs, len(segments)))
+    workers = len(segments) if slots.active() else max(1, min(jobs, len(segments)))
     errors = []
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_one, segment, text) for segment, text in zip(segments, texts)]
+        futures = [pool.submit(run_one, segment, text, priority) for segment, text in zip(segments, texts)]
         for future in futures:
             try:
                 future.result()
@@ -121,6 +121,7 @@ def add_arguments(parser):
     parser.add_argument("--warmup", type=int, default=4, help="samples a later segment plays before its own")
     parser.add_argument("--periods", type=int, default=128, help="samples in the record")
     parser.add_argument("--jobs", type=int, default=4, help="runs at once without a slot pool")
+    parser.add_argument("--priority", type=float, default=slots.DEFAULT, help="slot priority, higher for a longer run")
     parser.add_argument("--record-only", action="store_true",
                         help="join the record and print CPU time only, for records other than the 128-sample tone")
 
@@ -129,7 +130,7 @@ def record(deck, folder, args, fs=FS):
     """The segments of the record, run from the deck in their own folders under folder."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     segments = plan(folder, args.start, args.periods, args.segments, args.warmup, fs)
-    run(deck, header, netlist, segments, args.jobs, fs)
+    run(deck, header, netlist, segments, args.jobs, fs, args.priority)
     return segments
 
 

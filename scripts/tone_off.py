@@ -19,6 +19,9 @@ from wavefile import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# The block runs and the model take minutes, so they ask for a slot after every longer run.
+SHORT_RUNS = 1
+
 
 def transistor_record(folder, deck, args):
     parts = segments.record(deck, folder, args)
@@ -54,12 +57,12 @@ def main(argv=None):
         print(f"sfdr_db = {sfdr:.3f}")
         sys.stdout.flush()
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        with slots.slot():
+        with slots.slot(SHORT_RUNS):
             params = block_params.collect(folder / "blocks", header, netlist, os.environ["SIGNOFF_CORNER"],
                                           int(seed) if seed else None)
         (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
         blocks = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        with slots.slot():
+        with slots.slot(SHORT_RUNS):
             model_sndr, _ = model_agree.figures(args.model, folder / "params.json", folder / "model", args.start)
         print(f"block_cpu_s = {blocks - before:.1f}")
         print(f"model_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - blocks:.1f}")

@@ -1,6 +1,7 @@
 """A plain deck run as a pooled command bench, with ngspice replaced by a script of known output."""
 
 import os
+import signal
 import subprocess
 import sys
 import tempfile
@@ -13,9 +14,9 @@ import slots  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 
-# It fails a run made outside the pool's only slot, and otherwise acts as FAKE_MODE says.
+# It fails a run made while the pool's only slot is free, and otherwise acts as FAKE_MODE says.
 FAKE_NGSPICE = """#!/bin/sh
-if [ -n "$ZINMNC_SLOTS" ] && flock -n "$ZINMNC_SLOTS/slot0" true; then
+if [ -n "$ZINMNC_SLOTS" ] && [ "$($FAKE_SLOTS status "$ZINMNC_SLOTS")" != "held 1 waiting 0 count 1" ]; then
     echo "Error: ran without holding a slot"
     exit 0
 fi
@@ -49,7 +50,8 @@ class Pooled(unittest.TestCase):
         self.environment.update({
             "PATH": f"{tools}:{os.environ['PATH']}", "SIGNOFF_DIR": str(self.folder),
             "SIGNOFF_HEADER": str(base / "header.spice"), "SIGNOFF_NETLIST": str(base / "cells.spice"),
-            "FAKE_MODE": "writes", "FAKE_SUPPLY": str(CASES / "pooled_supply.txt")})
+            "FAKE_MODE": "writes", "FAKE_SUPPLY": str(CASES / "pooled_supply.txt"),
+            "FAKE_SLOTS": f"{sys.executable} {ROOT / 'scripts/slots.py'}"})
 
     def run_bench(self, stop="600e-9", own=("--writes", "supply.txt")):
         command = [sys.executable, str(ROOT / "scripts/pooled.py"), str(CASES / "pooled_deck.sp"), *own, "--",
@@ -67,11 +69,22 @@ class Pooled(unittest.TestCase):
 
     def test_run_holds_a_slot_of_the_pool(self):
         pool = Path(self.temporary.name) / "slots"
-        slots.make(pool, 1)
+        done = subprocess.run([sys.executable, str(ROOT / "scripts/slots.py"), "serve", str(pool), "1"],
+                              capture_output=True, text=True, timeout=10)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.addCleanup(os.kill, int(done.stdout), signal.SIGTERM)
         self.environment[slots.VARIABLE] = str(pool)
-        code, figures, error = self.run_bench()
+        code, figures, error = self.run_bench(own=("--writes", "supply.txt", "--priority", "3"))
         self.assertEqual(code, 0, error)
         self.assertIn("idd_ua", figures)
+        self.assertIn("granted at priority 3,", (pool / slots.LOG).read_text())
+
+    def test_pool_without_a_server_fails_before_the_run(self):
+        self.environment[slots.VARIABLE] = self.temporary.name
+        code, figures, error = self.run_bench()
+        self.assertEqual(code, 1)
+        self.assertIn("no slot server answers", error)
+        self.assertFalse((self.folder / "run.log").exists())
 
     def test_stale_output_does_not_pass(self):
         (self.folder / "supply.txt").write_text((CASES / "pooled_supply.txt").read_text())

@@ -35,7 +35,7 @@ def code(sample):
     return np.round(1368 * np.sin(2 * np.pi * 17 * sample / 128 + 0.2) + 7 * np.cos(2 * np.pi * 5 * sample / 128))
 
 
-def fake_run(deck, header, netlist, parts, jobs, fs=FS):
+def fake_run(deck, header, netlist, parts, jobs, fs=FS, priority=0):
     """What the segment runs write, each on its own time axis from time zero."""
     for part in parts:
         folder = Path(part.folder)

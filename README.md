@@ -175,9 +175,8 @@ samples. Every later segment first plays a few samples of the tone before its
 own (`--warmup`, 4 by default). The pieces are joined on the single run's time axis into
 vout.txt, whole also joins the ADC codes into r.txt and takes its power over the record
 from the supply currents, and both print each segment's transient CPU time and the sum
-(tran_cpu_s). In CI every ngspice run of these benches holds one slot of the pool that
-ZINMNC_SLOTS names (scripts/slots.py), and `.ci/run` sizes the pool and signoff's jobs
-from one count, so no more runs go at once than cores and memory allow. A hand run takes
+(tran_cpu_s). In CI every ngspice run of these benches holds one slot of the pool (see
+Slot pool below), so no more runs go at once than cores and memory allow. A hand run takes
 up to `--jobs` segments at once. In a hand run of whole at tt (`klu xtrtol=20 reltol=1e-4`,
 extracted core, record from 750 ns), 16 periods as two segments of 8 gave period means
 within 0.027 LSB rms (0.069 LSB at most) of one 16-period run, for 1402 and 1584 CPU-s of
@@ -304,6 +303,35 @@ run 6 to 7 minutes on one thread, against budgets of 5 CPU-min each.
 
 The whole list of what is not yet met or not yet built is `signoff/pending`, which CI
 prints.
+
+### Slot pool
+
+CI must fit about 800 CPU-min of runs into 100 minutes on 8 cores, so the long runs have to
+start first. A 35-minute segment of whole that starts last would end CI 35 minutes after
+everything else. `.ci/run` therefore starts a slot server (`scripts/slots.py serve`) with one
+slot for every run that cores and memory allow, names its folder in ZINMNC_SLOTS, and stops
+it when CI ends, also on a failure. A run connects to the server's socket, sends its
+priority and waits for the grant. It holds the connection open while ngspice runs, so the
+slot comes back when the run ends or dies. The server grants every free slot to the waiting
+run of highest priority, ties in order of arrival. It grants nothing for a short while after
+the first request, so that the benches which start first cannot fill the pool before
+whole has asked. The priority ranks a run's expected length:
+
+| Runs | Priority |
+|---|---|
+| segments of whole | 4 |
+| segments of tone_off, launch, wake | 3 |
+| adc_start, pd | 2 |
+| tone_off's block runs and loop model | 1 |
+
+The benches' command lines in `signoff/zinmnc.toml` carry the priority, except for the
+block runs and the model, whose rank is set in scripts/tone_off.py. The light plain decks
+(corr_dnl, rtl, vi_range and the rest) and the dac_core configuration run beside the pool
+without a slot, because their runs are short and small beside a 2.3 GB whole-circuit run.
+Without ZINMNC_SLOTS, as in a hand run, nothing waits for a slot. With it set and no server
+answering, a run fails rather than run outside the pool. `python3 scripts/slots.py status
+build/ci/slots` prints the slots held and the runs waiting, and CI prints every grant from
+build/ci/slots/server.log at the end.
 
 ## Set-up
 

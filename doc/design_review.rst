@@ -242,3 +242,74 @@ covers each are below.
        an exact ratio at every corner (design notes). The residual budget is
        restated with the model.
      - Not yet. The mnc bench comes with the model (pending).
+
+Review of the second landing
+----------------------------
+
+The second landing was read the same way, with probe runs of the tone_off
+deck where a number was needed. V8, V9 and V13 concern the accuracy and
+cost of the whole-circuit runs, and V10 to V12 the MNC loop and the engine's
+timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V8
+     - high
+     - The sign-off options (reltol 1e-3, ``xtrtol=20``, ``chgtol=1e-13``)
+       left tone_off's period means 1.3 to 3.5 LSB rms off a reltol 1e-5
+       run, inside the switching edges, so the misses of main_typ,
+       main_corners, tone_off at tt and agree were mostly the simulator's.
+     - Sign-off options chosen from a convergence check: the cheapest within
+       0.1 LSB rms of a reltol 1e-5 run at every corner.
+     - The convergence bench of the hand-run configuration, run at tt,
+       ss_cold and ff_hot (design notes, "Sign-off options that missed the
+       output by over an LSB"). ``xtrtol=20 reltol=1e-4`` with chgtol at its
+       default is the sign-off line, 0.027 to 0.098 LSB from the reference.
+       The bench has not yet been rerun on the final decks.
+   * - V9
+     - high
+     - At converged options a 128-period whole run would take CI's two hours
+       on its own. 750 ns of each run was start-up, tone_off simulated the
+       stopped ADC, and the clock source's corners set most time points.
+     - Faster bias settling, tone_off without the stopped ADC, whole and
+       tone_off as segments side by side, a smooth clock source tried again.
+     - Segmented whole and tone_off, pooled runs handed out longest first,
+       tone_off without the rings and samplers (0.003 LSB from the full deck
+       at tt), the smooth clock tried and dropped (design notes), and each
+       bench's CPU time printed by CI. A joined record against one single
+       run was compared on 16 periods at tt (0.027 LSB rms), not yet on the
+       full record.
+   * - V10
+     - high
+     - The correlators take r with the wanted signal in it, so each update is
+       a random walk some 630 times the ADC noise's power.
+     - Correlate r_e = r - m - g (D - 511.5), loop gains as engine inputs.
+     - Not yet (pending).
+   * - V11
+     - high
+     - mnc_drop is marginal by analysis, near 10 dB at the 10th percentile.
+     - The schedule and five-sample pre-sum of the analysis, five samples at
+       every corner.
+     - Not yet (pending).
+   * - V12
+     - high
+     - The engine misses timing at the slow corner by 7.26 ns before layout,
+       in the FIR share, the DEM, the popcount, the store and the correlator
+       step.
+     - Pipelining, a synchronised PD on clk, reset coefficients as a
+       parameter.
+     - Not yet (pending).
+   * - V13
+     - medium
+     - whole's ADC gave 10.5 dB SNDR from its codes at ff_hot in the CI run
+       of a08e9f5.
+     - Traced on converged runs, and loop_step on transistors.
+     - whole's adc_sndr_db at every corner at the sign-off options
+       (README). loop_step is not built (pending).

@@ -77,6 +77,17 @@ xlogic lclk lclk40 rst_n pd dem_en mnc_en cal_en adapt_en
 + v(xdut.xclk.q2)=0 v(xdut.xclk.xff2.sa)={vdd} v(xdut.xclk.q3)=0 v(xdut.xclk.xff3.sa)={vdd}
 + v(xdut.xclk.q4)=0 v(xdut.xclk.xff4.sa)={vdd}
 + v(xdut.xclk.q3c)={vdd} v(xdut.xclk.xc3.xff.sa)=0 v(xdut.xclk.xc3.xff.mb)=0 v(xdut.xclk.xc3.xff.ma)={vdd}
+* The logic's outputs start low in the operating point, so the ADC and the correction DAC
+* would be powered up there and power down in the first nanoseconds, which pulled VBN 3 mV down
+* for 100 ns. With MNC_EN low, adc_pd is held high for the operating point.
+.ic v(xdut.adc_pd)={(1-mnc_en)*vdd}
+* Every driver's latch A resolved the same way, again for the operating point only. Left free,
+* the operating point put them all at their metastable point, where the crowbar current held VH
+* at 1.05 V, and recovering from it kicked VBNC 30 mV up in the first 100 ns.
+.ic v(xdut.xarray.ga2n0)=0 v(xdut.xarray.ga2n1)=0 v(xdut.xarray.ga2n2)=0 v(xdut.xarray.ga2n3)=0 v(xdut.xarray.ga2n4)=0 v(xdut.xarray.ga2n5)=0 v(xdut.xarray.ga2n6)=0
++ v(xdut.xarray.ga2n7)=0 v(xdut.xarray.ga2n8)=0 v(xdut.xarray.ga2n9)=0 v(xdut.xarray.ga2n10)=0 v(xdut.xarray.ga2n11)=0 v(xdut.xarray.ga2n12)=0 v(xdut.xarray.ga2n13)=0
++ v(xdut.xarray.ga2n14)=0 v(xdut.xarray.ga2n15)=0 v(xdut.xarray.ga2n16)=0 v(xdut.xarray.ga2n17)=0 v(xdut.xarray.ga2n18)=0 v(xdut.xarray.ga2n19)=0 v(xdut.xarray.ga2n20)=0
++ v(xdut.xarray.ga2n21)=0 v(xdut.xarray.ga2n22)=0 v(xdut.xarray.ga2n23)=0 v(xdut.xarray.ga2n24)=0 v(xdut.xarray.ga2n25)=0 v(xdut.xarray.ga2n26)=0 v(xdut.xarray.ga2n27)=0
 
 .model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/zinmnc_cosim_tone.vvp"] delay=100p
 

@@ -62,11 +62,14 @@ cclko clko 0 50f
 
 .save v(outp) v(outn) v(vdda)
 
+* Thirty periods after release. The output settles in about 0.43 us at tt, and the last five
+* periods give the final level and show that it holds.
 .control
 set num_threads=1
 option klu
-tran 50p 1.21u 0 200p
+tran 50p 760.4n 0 200p
 wrdata wake.txt v(outp) v(outn) v(vdda)
+rusage trantime tranpoints
 quit
 .endc
 

@@ -367,6 +367,61 @@ Run starting with the PD synchroniser set
    point had. Its flat levels then agree with the kit-cell version's within
    0.55 LSB (0.34 LSB rms) over the first 400 ns.
 
+Slow bias lines after the drivers start
+   In a 1.0 us tone_off run at tt (accurate options, extracted core) VBN was
+   still 1.8 mV from its final level at 200 ns, and VBNC and VH 7.9 and
+   11.4 mV. An .ac run of the bias with the core and cells frozen at code 937
+   gave VBN 1.58 kohm against about 64 pF of gates, a 100 ns time constant,
+   and showed VBNC and VH following VBN at 4.7 and 6.1 times, through the
+   replica mirrors on VBN. VBN now comes from a diode of 820 units at four
+   times IREF, fed by a mirror, which gives 0.39 kohm and about 25 ns, and
+   the VBNC replica runs from the mirror instead of VBN.
+
+Mirror noise in the wider VBN band
+   The first mirror for the fourfold reference, an input pair and PMOS mirror
+   at 50 uA with no filtering, took the .noise estimate at tt from -71.4 to
+   -68.5 dBFS, because the pair's noise now reached VBN over four times the
+   band. Degenerating the pair (5 kohm) and the PMOS mirror, and 20 pF on the
+   PMOS gate line, bring it back to -71.5 dBFS. The gate line's time constant
+   does not slow the tone benches, because nothing switching reaches it, and
+   at wake-up a sink of three IREF with matched PMOS copies slews it during FC.
+
+PMOS mirror squeezing the pair at ss_cold
+   With 4/2 PMOS at 0.2 V of degeneration the pair's output sat at 0.42 V at
+   ss_cold, which left its copy 0.16 V of Vds against a vdsat of 0.24 V, and
+   the reference got 186 uA for 200 (bias operating point). The PMOS are now
+   8/2 with 0.1 V of degeneration, which leaves 0.30 V against 0.22 V.
+
+Latches metastable in the tone benches' operating point
+   The tone benches' operating point put latch A of every driver at its
+   metastable point (0.52 V on both sides), whose crowbar current held VH at
+   1.05 V. Recovering from it in the first 75 ns kicked VBNC 30 mV up. The
+   benches now clamp one side of each latch A low for the operating point.
+
+Correction DAC powering down after the operating point
+   The logic's outputs start low in the operating point, so with MNC_EN low
+   the ADC and the correction DAC were powered up there and powered down in
+   the first nanoseconds of the tone_off run. That pulled VBN about 3 mV down
+   for 100 ns (the reference diode got 8 uA less than the mirror gave). The
+   tone benches now hold adc_pd high for the operating point when MNC_EN is
+   low.
+
+VBNC kicked by the first switching edges
+   With VBN steady, the first edges still kicked VBNC 8.4 mV down, and the
+   old replica (192 units over 6.4 kohm, about 8 kohm) took it back with
+   about 60 ns, still 200 uV away at 175 ns. The replica now runs at 615 units
+   on three IREF over a third of the resistance, about 2.7 kohm.
+
+Bias lines carrying the tone
+   With the changes above, a 0.6 us tone_off run at tt (accurate options,
+   extracted core) has VBN within 2 uV of its level at 175 ns from 100 ns on,
+   VBNC within 10 uV from 125 ns and VH within 70 uV from 100 ns, before the
+   tone's data reach the drivers near 200 ns. From then on the period means of VBNC and VH move with the data by
+   about 0.55 mV peak to peak, and VBN by 70 uV, as they did in the run before
+   the changes. That is the drivers' and cells' load following the code, not
+   start-up, so a record can start near 200 ns, but the lines cannot be held
+   to 10 uV of one final level while a tone plays.
+
 Sampler clock with the ADC off
    With the ADC powered down both sides of every sense amplifier sit equal, so
    a running sampler clock resolved noise in every period and cost power and

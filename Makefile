@@ -148,7 +148,7 @@ RUN ?=
 .PHONY: datasheet
 datasheet:
 	@test -n "$(RUN)" || { echo 'name the run, as in make datasheet RUN="CI run of <commit>"'; exit 1; }
-	$(PYTHON) scripts/plots.py spectrum --waveform $(SPEC_DIR)/whole/tt/vout.txt --out doc/img/spectrum_tt.png
+	$(PYTHON) scripts/plots.py spectrum --waveform $(SPEC_DIR)/whole/tt/vout.txt --start 500e-9 --out doc/img/spectrum_tt.png
 	$(PYTHON) scripts/plots.py wake --waveform $(SPEC_DIR)/wake/tt/wake.txt --out doc/img/wake_tt.png
 ifeq ($(MODEL),1)
 	$(PYTHON) scripts/plots.py model-spectrum --off $(MNC_RUN)/off.vout.txt --on $(MNC_RUN)/on.vout.txt \

@@ -96,7 +96,6 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 cclk40 clk40 0 50f
 
-* 750 ns to settle, then exactly 128 periods. From the operating point the array's gain
-* takes about 600 ns to settle once the drivers switch, so an earlier record starts
-* with a few LSB of error. The 0.5 ns step cap only sets the longest step.
+* A single run: 750 ns to settle, then exactly 128 periods. The benches' segment runner
+* replaces the stop time with each segment's own. The 0.5 ns step cap only sets the longest step.
 .tran 0.5n 3.95u

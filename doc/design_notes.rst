@@ -727,3 +727,20 @@ Power-down current off by the first step
    tens of microamps from one time point to the next around its 0.1 uA
    mean, so that one dropped step moves the figure by 0.3%. The script
    integrates from exactly 400 ns and keeps the step.
+
+CI past its two hours at the sign-off options
+   The first run of ``.ci/run`` at ``xtrtol=20 reltol=1e-4`` (commit
+   9c264ba, whole and tone_off in four segments each, launch in the macro's
+   configuration) was on course for about two hours. Each of whole's
+   segments took 2014 to 2221 s of transient, 8517 to 9158 s a corner, and
+   tone_off's about 1020 s for its first segment and more for the later
+   ones, whose 100 ns warm-up and 300 ns start-up are paid again. tone_off now
+   runs as two segments of 64 periods, which saves two start-ups a corner and
+   keeps each run near 32 CPU-min, and launch moved to a configuration of its
+   own at ``xtrtol=20`` with reltol at 1e-3, because its rows are margins of
+   several ns and not the output to an LSB. whole stays at four segments,
+   because three would take some 44 CPU-min a run against the 45 minutes
+   that one CI job may take, but its later segments drop their warm-up. A
+   segment plays the single run's samples, shifted, from its tone's first
+   edge, so the ten periods before whole's record at 500 ns are already the
+   right history, as they are for the first segment.

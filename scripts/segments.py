@@ -51,16 +51,19 @@ def plan(folder, start, periods, count, warmup, fs=FS):
     a single run. Every segment after the first has warmup samples of its predecessor's tone
     before its own record, so that its record starts with the history the single run has.
     """
-    if count < 1 or periods % count:
-        raise SegmentError(f"{periods} periods do not split into {count} equal segments")
-    length = periods // count
+    if not 1 <= count <= periods:
+        raise SegmentError(f"{periods} periods do not split into {count} segments")
+    # The first periods % count segments take one period more.
+    length, extra = divmod(periods, count)
     if not 0 <= warmup <= length:
         raise SegmentError(f"a warm-up of {warmup} samples does not fit segments of {length}")
-    segments = []
+    segments, offset = [], 0
     for index in range(count):
         lead = warmup if index else 0
-        segments.append(Segment(index, index * length - lead, start + lead / fs, length,
+        own = length + (index < extra)
+        segments.append(Segment(index, offset - lead, start + lead / fs, own,
                                 str(Path(folder) / f"segment{index}")))
+        offset += own
     return segments
 
 

@@ -55,9 +55,17 @@ class Plan(unittest.TestCase):
         self.assertEqual((part.shift, part.periods), (0, 128))
         self.assertAlmostEqual(part.end(), 3.95e-6, delta=1e-15)
 
+    def test_uneven_split(self):
+        parts = segments.plan("run", START, 128, 3, 4)
+        self.assertEqual([part.periods for part in parts], [43, 43, 42])
+        self.assertEqual([part.shift for part in parts], [0, 39, 82])
+        self.assertAlmostEqual(parts[2].end(), START + 46 * T, delta=1e-15)
+
     def test_bad_splits_fail(self):
         with self.assertRaises(MeasureError):
-            segments.plan("run", START, 128, 3, 4)
+            segments.plan("run", START, 128, 3, 43)
+        with self.assertRaises(MeasureError):
+            segments.plan("run", START, 4, 5, 0)
         with self.assertRaises(MeasureError):
             segments.plan("run", START, 128, 4, 33)
         with self.assertRaises(MeasureError):

@@ -31,40 +31,39 @@ The current-source core (dac_core) is drawn, checked and extracted, and every be
 holds it simulates its extraction with parallel units merged. Every other block is still
 the schematic, with junction areas and estimated wire loads. The specification's rows are
 judged by `signoff run` in CI at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
-capacitors high) and ff_hot (1.98 V, 105 C, resistors and capacitors low). The tables
-below come from one run of `.ci/run` on a clean clone of commit a08e9f5, named "CI run",
-unless a row says otherwise. Later commits change the documents and the pending list, and
-one folds the clock generator's repeated buffers and count stages into subcircuits with
-the same devices (the block alone gives the same waveforms). A dash marks a corner where the bench printed no figure.
+capacitors high) and ff_hot (1.98 V, 105 C, resistors and capacitors low), at simulator
+options shown to leave tone_off's period means within 0.1 LSB rms of a reltol 1e-5 run at
+every corner (Simulator options, below). The tables below come from one run of `.ci/run`
+on a clean clone of commit 9c264ba, named "pre-check run", with the extracted core. The
+commits after it split tone_off into two segments in place of four, drop the warm-up of
+whole's later segments and move launch to a configuration of its own at cheaper options
+(CPU time, below), so the landing run joins the same records from other segments.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 51.9 dB | 49.3 dB | 58.6 dB | whole |
-| SFDR, whole circuit | (printed) | 62.4 dBc | 60.0 dBc | 66.2 dBc | whole |
-| ADC SNDR from the decimated codes | (printed) | 31.2 dB | 36.8 dB | 10.5 dB | whole |
-| power: analog and driver supplies | at most 12 mW at tt | 4.35 mW | 3.65 mW | 5.20 mW | whole |
-| sfdr: DEM and MNC off, ADC off | at least 50 dBc, extracted core | 63.5 dBc | 62.4 dBc | 68.7 dBc | tone_off |
-| SNDR, DEM and MNC off, ADC off | (printed) | 53.2 dB | 53.7 dB | 58.2 dB | tone_off |
-| wake: PD release to 1 LSB | at most 1.0 us | 0.65 us | 0.65 us | 0.60 us | wake |
-| adc_start: both rings within 5% | at most 1.0 us | 0.201 us | 0.372 us | 0.183 us | adc_start |
-| pd_current (stretch), ff_hot | at most 2 uA | | | 4.12 uA | pd |
-| corr_dnl: worst of 30 mismatch samples | at most 0.5 LSB | 0.179 LSB | 0.194 LSB | 0.163 LSB | corr_dnl |
-| rtl_bench, rtl_reset | 0 failures, 0 unknown outputs | 0, 0 (4) | | | rtl |
+| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 59.58 dB | 59.74 dB | 58.73 dB | whole |
+| SFDR, whole circuit | (printed) | 67.32 dBc | 70.25 dBc | 66.68 dBc | whole |
+| ADC SNDR from the decimated codes | (printed) | 36.77 dB | 38.09 dB | 36.19 dB | whole |
+| power: analog and driver supplies | at most 12 mW at tt | 4.89 mW | 4.10 mW | 5.78 mW | whole |
+| sfdr: DEM and MNC off, ADC off | at least 50 dBc, extracted core | 67.92 dBc | 69.54 dBc | 67.61 dBc | tone_off |
+| SNDR, DEM and MNC off, ADC off | (printed) | 61.34 dB | 62.12 dB | 60.68 dB | tone_off |
+| agree: model against transistors | at most 2 dB | 0.84 dB | 0.08 dB | 1.45 dB | tone_off |
+| wake: PD release to 1 LSB | at most 1.0 us | 0.425 us | 0.475 us | 0.450 us | wake |
+| adc_start: both rings within 5% | at most 1.0 us | 0.191 us | 0.249 us | 0.263 us | adc_start |
+| pd_current (stretch), ff_hot | at most 2 uA | | | 4.38 uA | pd |
+| corr_dnl: worst of 30 mismatch samples | at most 0.5 LSB | 0.239 LSB | 0.261 LSB | 0.218 LSB | corr_dnl |
+| rtl_bench, rtl_reset | 0 failures, 0 unknown outputs | 0, 0 | | | rtl |
 
-(4) `make rtl-check`.
-
-main_corners and main_typ are not met at tt and ss_cold, while whole at ff_hot gives 58.6
-dB. At ss_cold latch A of the large elements used to pull both its sides down in some
-periods as PH1 rose, so sub-DAC A gave nothing for 2 to 4 ns of its half (design notes,
-"Latch A collapsing at ss_cold"). Each latch's cross-coupled foot now comes on about 1 ns
-after its input tail, which took whole at ss_cold from 36.1 to 48.4 dB and met sfdr at
-every corner (CI runs of 12a56ce and 06a7fc5). Writing the clock generator as transistors
-(commit a08e9f5) moved its edges by less than 50 ps in a run of the block alone at tt, and
-took whole to 51.9, 49.3 and 58.6 dB, but tone_off at tt fell from 59.0 to 53.2 dB and its
-SFDR from 68.5 to 63.5 dBc, while tone_off rose by 2.8 and 2.3 dB at ss_cold and ff_hot.
-Neither the tone_off loss at tt nor the error that the running whole circuit adds at tt
-and ss_cold is traced; both are listed in `signoff/pending`. pd_current stays a missed
-stretch row at 4.12 uA, of which 3.9 uA flows from the driver supply.
+Once the runs were converged, main_typ and main_corners hold at every corner with about
+3 dB to spare, the loop model agrees with tone_off within 0.08 to 1.45 dB, and the ADC
+gives 36 to 38 dB from its codes at every corner, including ff_hot. The misses of earlier landings (51.9 and 49.3 dB at tt and ss_cold, 10.5 dB of ADC
+SNDR at ff_hot, tone_off's fall at tt when the clock generator was rewritten) were the
+simulator's: the old options (``chgtol=1e-13``, reltol 1e-3) put the output 1 to 3.5 LSB rms
+off inside the switching edges (design notes, "Sign-off options that missed the output by
+over an LSB"). pd_current stays a missed stretch row, 4.38 uA of which 3.79 uA flows
+from the driver supply. corr_dnl's worst sample rose from 0.16 to 0.19 LSB in the CI run
+of a08e9f5 to 0.22 to 0.26 LSB here, with the new options and the new bias both in between,
+and is not traced.
 
 The project adds rows of its own. The launch rows come from a bench that sweeps the
 element bits' launch around latch A's evaluation window (PH1), and the ring rows from
@@ -72,20 +71,37 @@ vi_range, which sweeps the V/I over the corner's own output range.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| launch_hold: from CLK40's fall back to the nearest launch that overwrites latch A | at least 3 ns | 10.29 ns | 10.10 ns | 10.04 ns |
-| launch_setup: from CLK40's fall to the nearest launch that latch A misses | at least 3 ns | 15.31 ns | 14.90 ns | 14.96 ns |
-| launch_nominal: wrong element states away from the swept launches | 0 | 0 | 0 | 0 |
-| ring_fmin: slowest ring over the output range | at least 40 MHz | 72.4 MHz | 75.7 MHz | 49.3 MHz |
-| ring_fmax: fastest ring over the output range | at most 160 MHz | 128.2 MHz | 135.9 MHz | 98.0 MHz |
-| vi_saturation: least V/I saturation margin over the output range | at least 0.05 V | 0.187 V | 0.126 V | 0.185 V |
+| launch_hold: from CLK40's fall back to the nearest launch that overwrites latch A | at least 3 ns | 10.19 ns | @LH_SS@ | @LH_FF@ |
+| launch_setup: from CLK40's fall to the nearest launch that latch A misses | at least 3 ns | 14.81 ns | @LS_SS@ | @LS_FF@ |
+| launch_nominal: wrong element states away from the swept launches | 0 | 0 | @LN_SS@ | @LN_FF@ |
+| ring_fmin: slowest ring over the output range | at least 40 MHz | 72.6 MHz | 74.6 MHz | 50.4 MHz |
+| ring_fmax: fastest ring over the output range | at most 160 MHz | 128.5 MHz | 134.3 MHz | 99.9 MHz |
+| vi_saturation: least V/I saturation margin over the output range | at least 0.05 V | 0.188 V | 0.126 V | 0.180 V |
 
-These figures come from the CI run. The launch margins are counted at the drivers' inputs from CLK40's falling edge at the clock
-generator, where the logic launches the bits, so the logic's own clock-to-output delay
-adds to the hold margin and takes from the setup margin. Latch A is transparent for all
-of PH1, so the window closes as PH1 falls, about 10.2 ns before CLK40 falls.
+The launch margins are counted at the drivers' inputs from CLK40's falling edge at the
+clock generator, where the logic launches the bits, so the logic's own clock-to-output
+delay adds to the hold margin and takes from the setup margin. Latch A is transparent for
+all of PH1, so the window closes as PH1 falls, about 10.2 ns before CLK40 falls. In the
+pre-check run launch ran at the sign-off options of the macro. It now runs in
+signoff/zinmnc_launch.toml at ``xtrtol=20`` with reltol at 1e-3, because its rows are
+margins of several ns. One hand run of that configuration at tt gave 10.20 and 14.80 ns and
+no wrong state, with 82,191 Newton iterations against 176,592 at the macro's options. Its
+CPU time (2547 s) was taken at low priority beside the pre-check run and does not compare.
 
-A run of the launch bench at ss_cold with a seven times tighter truncation tolerance and a
-halved relative tolerance was started in earlier work but not finished, and was not run again.
+### Simulator options
+
+The sign-off options are ``klu xtrtol=20 reltol=1e-4`` with chgtol at its default. The
+convergence bench of corners/by_hand.toml runs the tone_off deck for 1.2 us at candidate
+options and at reltol 1e-5, and compares the exact means over each 25 ns period, worst over
+ten window phases. Of the candidates only these options stayed within 0.1 LSB rms at every
+corner: 0.027 to 0.034 LSB at tt, 0.084 to 0.098 at ss_cold and 0.028 to 0.037 at ff_hot,
+for about 2.4 times the CPU time of the old options (design notes, with the table). At
+ss_cold a run at ``xtrtol=7 reltol=1e-4`` lay 0.06 to 0.09 LSB from the reference, so the
+simulator leaves about 0.1 LSB rms of doubt there. SNDR and SFDR are taken from exact means
+over each 1/40 of a period, so content near multiples of 40 fs is filtered rather than
+folded into the band. On the pre-check run's records at tt, point samples taken from the
+waveform as before give 58.01 dB and 65.22 dBc for whole and 60.76 dB and 67.41 dBc for
+tone_off, against 59.58 dB and 67.32 dBc and 61.34 dB and 67.91 dBc from the exact means.
 
 ### The drawn core
 
@@ -157,22 +173,19 @@ range. These block runs take about 3.5 CPU-min a corner.
 
 tone_off is a command bench (scripts/tone_off.py). It runs the transistor deck, then the
 block runs and the model on the same 128-period record, and prints model_sndr_db and
-agree_db. In hand runs with block runs at each corner and no mismatch the model gives
-61.9, 61.5 and 61.9 dB at tt, ss_cold and ff_hot, against 53.2, 53.7 and 58.2 dB from the
-transistors in the CI run of a08e9f5, so agree misses its 2 dB by 3.7 to 8.7 dB. In the pre-check
-run of `.ci/run` on commit 772e02a, tone_off printed 53.26 and 53.83 dB from the transistors
-and 61.91 and 61.52 dB from the model at tt and ss_cold, agree_db 8.65 and 7.69 dB, with
-268 and 254 CPU-s of block runs (its other corner had not finished when this was written). The model
-sits near ideal quantisation, and the error that the transistors add at tt and ss_cold
-is in no block parameter.
+agree_db. In the pre-check run the model gave 62.18, 62.04 and 62.13 dB at tt, ss_cold and
+ff_hot against 61.34, 62.12 and 60.68 dB from the transistors, so agree_db is 0.84, 0.08 and
+1.45 dB against its 2 dB. The 3.7 to 8.7 dB of earlier landings came from the transistor
+runs' simulator error, not from the model.
 
 whole and tone_off split their 128 periods into segments (4 by default) that run side by
 side, each its own ngspice run from reset in its own folder (scripts/segments.py). The
 segment runner writes a sample shift to tone_start.txt there, and the tone wrapper starts
 its data source at that sample and steps the DEM's LFSR as far ahead after reset, so a
 segment plays the tone and makes the DEM choices that a single run makes at the same
-samples. Every later segment first plays a few samples of the tone before its
-own (`--warmup`, 4 by default). The pieces are joined on the single run's time axis into
+samples, from its first edge on. A later segment can add a warm-up of a few samples before
+its own record (`--warmup`). tone_off takes 4, and whole none, because its 500 ns start-up
+already plays ten periods of the right samples before each record. The pieces are joined on the single run's time axis into
 vout.txt, whole also joins the ADC codes into r.txt and takes its power over the record
 from the supply currents, and both print each segment's transient CPU time and the sum
 (tran_cpu_s). In CI every ngspice run of these benches holds one slot of the pool (see
@@ -227,11 +240,12 @@ of the CI run of a08e9f5.
 | cell_headroom | lowest output (V) | 1.261 | 0.991 | 1.497 |
 | cell_headroom | switch, cascode, source Vds of a weight-1 element (V) | 0.439, 0.525, 0.297 | 0.461, 0.213, 0.317 | 0.442, 0.773, 0.283 |
 | cell_headroom | switch margin over vdsat (V) | 0.385 | 0.418 | 0.376 |
-| noise | .noise estimate of bias, cell and loads (dBFS) | -71.4 | -71.1 | -72.1 |
+| noise | .noise estimate of bias, cell and loads (dBFS) (8) | -71.47 | -71.52 | -71.90 |
 | vi_range | V/I input range (V) | 1.269 to 1.768 | 1.033 to 1.584 | 1.505 to 1.951 |
 
 These are single-corner runs of commit 12a56ce, before the latch change, with the
-extracted core. The core
+extracted core, except (8), single-corner runs with the fourfold reference of the bias and
+the schematic core. The core
 devices' own vdsat needs the schematic core (`signoff sim ... --schematic`), because the
 extracted devices are renumbered.
 
@@ -275,31 +289,33 @@ settles in 0.75 us there.
 
 ## CPU time
 
-The transient CPU time of each long run in the CI run, with eight runs sharing the eight
-cores (the core extracted, the record 750 ns of start-up and 128 periods), against the CI
-run of commit 06a7fc5 before the clock generator was rewritten:
+Transient CPU time of every bench in the pre-check run, at the sign-off options with eight
+runs sharing the eight cores. Segmented benches give the sum of their segments, and the
+longest single run in parentheses.
 
-| Run | tt | ss_cold | ff_hot | Before (tt, ss_cold, ff_hot) |
-|---|---|---|---|---|
-| whole | 72.4 min | 57.5 min | 64.1 min | 96.9, 95.8, 110.8 min |
-| tone_off | 52.5 min | 48.9 min | 53.5 min | 75.6, 72.1, 78.2 min |
-| launch | 12.2 min | 11.7 min | 12.2 min | 19.2, 19.9, 19.5 min |
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| whole, four segments | 142.0 min (36.1) | 152.6 min (38.9) | 144.0 min (37.0) |
+| tone_off, four segments | 73.1 min (19.9) | 73.7 min (19.7) | 76.5 min (20.7) |
+| tone_off's block runs | 5.8 min | 5.2 min | 4.8 min |
+| wake | 19.6 min | 18.4 min | 17.8 min |
+| launch | 30.0 min | @LCPU_SS@ | @LCPU_FF@ |
+| adc_start | 9.1 min | 8.2 min | 9.0 min |
+| pd | | | 5.2 min |
 
-The whole CI run took 76 minutes against 117 before. The clock generator had been built
-from kit cells, whose netlists give every finger its own device, and it was 541 of the
-whole circuit's 3301 simulated devices. Written as transistors with one device a stage it
-is 326, and a Newton iteration of a whole run now takes about 19 ms with eight runs
-sharing the machine against about 27 ms. Whole and tone_off still miss their budgets of
-40 and 35 CPU-min. A whole run takes 23,000 to 28,000 time points at 7 to 9 Newton
-iterations each, and about 110 of the 153 time points of a period sit at the ten edges of
-the clock source, where ngspice cuts its step at each corner of the pulse. A smooth clock
-source without corners let the steps cross whole edges and gave wrong outputs (design
-notes), and an earlier record start costs SNDR at ff_hot, so neither is used. Looser
-vntol and abstol saved nothing in a 500 ns tone_off run, and ngspice's device bypass
-changed a 200 ns tone_off run's output by up to 82 mV, so it is not used. `.ci/run`
-prints every run's transient CPU time at its end. The wake and adc_start decks printed none
-in that run; from their files' times each wake run took 14 to 15 minutes and each adc_start
-run 6 to 7 minutes on one thread, against budgets of 5 CPU-min each.
+The pre-check run took @PRECHECK_MIN@ minutes, over the 100 minutes that CI aims at and close
+to its hard two hours. Before the levers, today's benches at these options would have
+needed about 1,100 CPU-min (the CPU times of the CI run of a08e9f5 scaled by the 2.38 that
+the options cost on the tone_off deck at tt, an estimate, not a measurement). The levers
+were the bias settling within about 200 ns, so the record starts at 300 ns in tone_off and
+500 ns in whole in place of 750 ns, tone_off without the stopped rings and samplers (0.003
+LSB rms from the full deck at tt, a quarter less CPU), the segments run side by side, and a
+slot pool that starts the longest runs first. A smooth clock source was tried again and
+dropped (design notes). After the pre-check run, tone_off went to two segments, whole's
+later segments lost their warm-up and launch moved to cheaper options, which take about
+100 CPU-min off its total. wake takes 18 to 20 CPU-min against its budget of 10, and
+whole's segments 36 to 39 against the 45 minutes that one CI job may take. Both stay in
+`signoff/pending`.
 
 The whole list of what is not yet met or not yet built is `signoff/pending`, which CI
 prints.

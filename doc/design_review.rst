@@ -283,7 +283,8 @@ timing.
      - Segmented whole and tone_off, pooled runs handed out longest first,
        tone_off without the rings and samplers (0.003 LSB from the full deck
        at tt), the smooth clock tried and dropped (design notes), and each
-       bench's CPU time printed by CI. A joined record against one single
+       bench's CPU time printed by CI and listed in the README. The pre-check
+       run of 9c264ba still took over 100 minutes (pending). A joined record against one single
        run was compared on 16 periods at tt (0.027 LSB rms), not yet on the
        full record.
    * - V10
@@ -311,5 +312,7 @@ timing.
      - whole's ADC gave 10.5 dB SNDR from its codes at ff_hot in the CI run
        of a08e9f5.
      - Traced on converged runs, and loop_step on transistors.
-     - whole's adc_sndr_db at every corner at the sign-off options
-       (README). loop_step is not built (pending).
+     - whole's adc_sndr_db at every corner at the sign-off options: 36.8,
+       38.1 and 36.2 dB at tt, ss_cold and ff_hot in the pre-check run of
+       9c264ba, with both rings inside 50 to 134 MHz (README). loop_step is
+       not built (pending).

@@ -71,9 +71,9 @@ vi_range, which sweeps the V/I over the corner's own output range.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| launch_hold: from CLK40's fall back to the nearest launch that overwrites latch A | at least 3 ns | 10.19 ns | @LH_SS@ | @LH_FF@ |
-| launch_setup: from CLK40's fall to the nearest launch that latch A misses | at least 3 ns | 14.81 ns | @LS_SS@ | @LS_FF@ |
-| launch_nominal: wrong element states away from the swept launches | 0 | 0 | @LN_SS@ | @LN_FF@ |
+| launch_hold: from CLK40's fall back to the nearest launch that overwrites latch A | at least 3 ns | 10.19 ns | 10.20 ns | 9.99 ns |
+| launch_setup: from CLK40's fall to the nearest launch that latch A misses | at least 3 ns | 14.81 ns | 14.80 ns | 15.01 ns |
+| launch_nominal: wrong element states away from the swept launches | 0 | 0 | 0 | 0 |
 | ring_fmin: slowest ring over the output range | at least 40 MHz | 72.6 MHz | 74.6 MHz | 50.4 MHz |
 | ring_fmax: fastest ring over the output range | at most 160 MHz | 128.5 MHz | 134.3 MHz | 99.9 MHz |
 | vi_saturation: least V/I saturation margin over the output range | at least 0.05 V | 0.188 V | 0.126 V | 0.180 V |
@@ -299,12 +299,13 @@ longest single run in parentheses.
 | tone_off, four segments | 73.1 min (19.9) | 73.7 min (19.7) | 76.5 min (20.7) |
 | tone_off's block runs | 5.8 min | 5.2 min | 4.8 min |
 | wake | 19.6 min | 18.4 min | 17.8 min |
-| launch | 30.0 min | @LCPU_SS@ | @LCPU_FF@ |
+| launch | 30.0 min | 27.1 min | 24.7 min |
 | adc_start | 9.1 min | 8.2 min | 9.0 min |
 | pd | | | 5.2 min |
 
-The pre-check run took @PRECHECK_MIN@ minutes, over the 100 minutes that CI aims at and close
-to its hard two hours. Before the levers, today's benches at these options would have
+The pre-check run took 126 minutes, over the 100 minutes that CI aims at and over its hard
+two hours. It ended SIGNOFF FAIL only because main_typ, main_corners and agree, which it met,
+were still on the pending list; dac_core ended SIGNOFF PASS. Before the levers, today's benches at these options would have
 needed about 1,100 CPU-min (the CPU times of the CI run of a08e9f5 scaled by the 2.38 that
 the options cost on the tone_off deck at tt, an estimate, not a measurement). The levers
 were the bias settling within about 200 ns, so the record starts at 300 ns in tone_off and
@@ -312,8 +313,11 @@ were the bias settling within about 200 ns, so the record starts at 300 ns in to
 LSB rms from the full deck at tt, a quarter less CPU), the segments run side by side, and a
 slot pool that starts the longest runs first. A smooth clock source was tried again and
 dropped (design notes). After the pre-check run, tone_off went to two segments, whole's
-later segments lost their warm-up and launch moved to cheaper options, which take about
-100 CPU-min off its total. wake takes 18 to 20 CPU-min against its budget of 10, and
+later segments lost their warm-up and launch moved to cheaper options, which take
+about 110 CPU-min off its total. A longest-first schedule of the pre-check's own run times on
+eight slots gives 124 minutes for the pre-check (it took 126) and 98 minutes for the landed
+commit, plus the build and the fault runs, so the landing run is expected near 105 minutes.
+That is an estimate: the landed commit has had no whole run of `.ci/run`. wake takes 18 to 20 CPU-min against its budget of 10, and
 whole's segments 36 to 39 against the 45 minutes that one CI job may take. Both stay in
 `signoff/pending`.
 

@@ -137,6 +137,14 @@ def record(deck, folder, args, fs=FS):
     return segments
 
 
+def joined_record(deck, folder, args, fs=FS):
+    """The segments' record, run and joined into vout.txt in folder; returns the segments."""
+    parts = record(deck, folder, args, fs)
+    time, value = joined_waveform(parts, args.start, fs)
+    write_waveform(Path(folder) / "vout.txt", time, value)
+    return parts
+
+
 def print_cpu(segments):
     total = 0.0
     for segment in segments:

@@ -23,13 +23,6 @@ ROOT = Path(__file__).resolve().parent.parent
 SHORT_RUNS = 1
 
 
-def transistor_record(folder, deck, args):
-    parts = segments.record(deck, folder, args)
-    time, value = segments.joined_waveform(parts, args.start)
-    segments.write_waveform(folder / "vout.txt", time, value)
-    return parts
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--deck", default=str(ROOT / "benches/tone_off.sp"))
@@ -48,7 +41,7 @@ def main(argv=None):
         print("tone_off: the tone's figures need 128 samples (--record-only joins other records)", file=sys.stderr)
         return 1
     try:
-        parts = transistor_record(folder, args.deck, args)
+        parts = segments.joined_record(args.deck, folder, args)
         segments.print_cpu(parts)
         if args.record_only:
             return 0

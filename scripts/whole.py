@@ -42,9 +42,7 @@ def main(argv=None):
         return 1
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        parts = segments.record(args.deck, folder, args)
-        time, value = segments.joined_waveform(parts, args.start)
-        segments.write_waveform(folder / "vout.txt", time, value)
+        parts = segments.joined_record(args.deck, folder, args)
         codes = segments.join_codes([read_columns(Path(part.folder) / "r.txt", 1)[:, 0] for part in parts], parts)
         segments.write_codes(folder / "r.txt", codes)
         power = supply_power(parts, float(os.environ["SIGNOFF_VDD"]))

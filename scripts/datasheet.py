@@ -60,7 +60,8 @@ PINS = [
      "(drivers, clock generator, sampler) and logic supply, 1.62 to 1.98 V."),
     ("OUTP, OUTN", "output", "Loaded current outputs, 1 V p-p differential at full scale, common mode near "
      "VDDA - 0.28 V."),
-    ("IREF", "input", "50 uA reference current into the bias diode, opened in power-down."),
+    ("IREF", "input", "50 uA reference current into the bias diode, opened in power-down. The wake-up figures "
+     "hold for a reference with no capacitance on this pin, and capacitance here lengthens the wake-up."),
     ("CLK", "input", "200 MHz CMOS master clock, which also samples the ADC."),
     ("CLK40", "output", "The 40 MHz sample clock for the data source."),
     ("D[9:0]", "input", "Offset-binary input code, sampled on CLK40."),
@@ -71,6 +72,18 @@ PINS = [
     ("CAL_EN", "input", "Foreground calibration on a toggle between adjacent codes."),
     ("ADAPT_EN", "input", "Background adaptation on the live input."),
 ]
+
+
+# Conditions of a row's figures that its limit and condition do not say.
+ROW_NOTES = {
+    "wake": "The wake figures are for a reference with no capacitance on the IREF pin. In power-down the "
+            "pin's switch opens and the reference pulls the pin up, so capacitance there is charged and "
+            "dumped into the bias at release, which lengthens the wake-up.",
+    "pd_current": "The figure is for every element and correction bit low. The driver latches leak "
+                  "according to the code they hold, so with bits high the current is higher.",
+    "corr_dnl": "The corr_dnl figures come from a DC sweep of the code with PH0 held low, so the correction "
+                "DAC never switches. With its clock running the row fails at ss_cold under mismatch.",
+}
 
 
 class DatasheetError(Exception):
@@ -340,6 +353,10 @@ def render(config, values, verdicts, run, plots_run, figures):
             "corner is one that the row does not name.", ""]
     out += list_table(header, performance(config, values, verdicts, run), widths)
     out += [""]
+    notes = [(spec["name"], ROW_NOTES[spec["name"]]) for spec in config["spec"] if spec["name"] in ROW_NOTES]
+    if notes:
+        out += [f"* {name}: {text}" for name, text in notes]
+        out += [""]
 
     out += ["Plots", "-----", "", f"The plots come from the {plots_run}.", ""]
     for image, caption in figures:

@@ -48,10 +48,10 @@ whole's later segments and move launch to a configuration of its own at cheaper 
 | sfdr: DEM and MNC off, ADC off | at least 50 dBc, extracted core | 67.92 dBc | 69.54 dBc | 67.61 dBc | tone_off |
 | SNDR, DEM and MNC off, ADC off | (printed) | 61.34 dB | 62.12 dB | 60.68 dB | tone_off |
 | agree: model against transistors | at most 2 dB | 0.84 dB | 0.08 dB | 1.45 dB | tone_off |
-| wake: PD release to 1 LSB | at most 1.0 us | 0.425 us | 0.475 us | 0.450 us | wake |
+| wake: PD release to 1 LSB, no capacitance on IREF | at most 1.0 us | 0.425 us | 0.475 us | 0.450 us | wake |
 | adc_start: both rings within 5% | at most 1.0 us | 0.191 us | 0.249 us | 0.263 us | adc_start |
-| pd_current (stretch), ff_hot | at most 2 uA | | | 4.38 uA | pd |
-| corr_dnl: worst of 30 mismatch samples | at most 0.5 LSB | 0.239 LSB | 0.261 LSB | 0.218 LSB | corr_dnl |
+| pd_current (stretch), ff_hot, every element and correction bit low | at most 2 uA | | | 4.38 uA | pd |
+| corr_dnl: worst of 30 mismatch samples, DC sweep with the clock stopped | at most 0.5 LSB | 0.239 LSB | 0.261 LSB | 0.218 LSB | corr_dnl |
 | rtl_bench, rtl_reset | 0 failures, 0 unknown outputs | 0, 0 | | | rtl |
 
 Once the runs were converged, main_typ and main_corners hold at every corner with about
@@ -61,9 +61,18 @@ SNDR at ff_hot, tone_off's fall at tt when the clock generator was rewritten) we
 simulator's: the old options (``chgtol=1e-13``, reltol 1e-3) put the output 1 to 3.5 LSB rms
 off inside the switching edges (design notes, "Sign-off options that missed the output by
 over an LSB"). pd_current stays a missed stretch row, 4.38 uA of which 3.79 uA flows
-from the driver supply. corr_dnl's worst sample rose from 0.16 to 0.19 LSB in the CI run
-of a08e9f5 to 0.22 to 0.26 LSB here, with the new options and the new bias both in between,
-and is not traced.
+from the driver supply. That figure is for the pd bench's state, with every element and
+correction bit low: the driver latches leak according to the code they hold, so with bits
+high the current in power-down is higher. The wake figures hold for the wake bench's
+reference, an ideal 50 uA source with no capacitance on the IREF pin. In power-down the pin's
+switch opens and such a source pulls the pin up, so capacitance there is charged and dumped
+into the bias at release, which lengthens the wake-up.
+
+The corr_dnl figures come from a DC sweep of the code with PH0 held low, so the correction
+DAC never switches and only the static mismatch of its sources shows. With its clock running
+the row fails at ss_cold under mismatch, because the charge that each bit delivers in a
+period also depends on when its switches move, and that moves with the mismatch of its
+switches, cascodes, latch and drivers.
 
 The project adds rows of its own. The launch rows come from a bench that sweeps the
 element bits' launch around latch A's evaluation window (PH1), and the ring rows from

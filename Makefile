@@ -117,7 +117,7 @@ pex: core
 
 # each block's shortest bench at the crossed corners, and the RZ error bench, by hand and never in CI
 CROSSED := ss_hot ff_cold ss_rlow ff_rhigh
-CROSSED_BENCHES := cell_headroom corr_dnl core_dc launch wake adc_start pd vi_range
+CROSSED_BENCHES := cell_headroom corr_dc core_dc launch wake adc_start pd vi_range
 
 crossed: pex
 	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED); do \
@@ -139,7 +139,8 @@ flow:
 	$(PYTHON) scripts/flow_report.py $(FLOW_WORK)
 
 # datasheet from the figures of one sign-off run, named by RUN
-# MODEL=0 leaves out the loop model's plots, and the datasheet then says so.
+# MODEL=0 leaves out the loop model's plots, and the datasheet then says so. DATASHEET_ARGS can
+# add notes on the run's figures, as --note "ROW=TEXT".
 SPEC_DIR ?= $(BUILD)/signoff/zinmnc/spec
 MNC_RUN ?= $(SPEC_DIR)/mnc/tt_sample_1
 MODEL ?= 1
@@ -156,7 +157,7 @@ ifeq ($(MODEL),1)
 	$(PYTHON) scripts/plots.py convergence --plan $(MNC_RUN)/plan.txt --out doc/img/mnc_convergence.png
 endif
 	$(PYTHON) scripts/datasheet.py --values $(SPEC_DIR)/values.csv --table $(SPEC_DIR)/table.md --run "$(RUN)" \
-	  $(if $(filter 1,$(MODEL)),--model)
+	  $(if $(filter 1,$(MODEL)),--model) $(DATASHEET_ARGS)
 
 clean:
 	rm -rf $(BUILD)

@@ -551,6 +551,74 @@ Sampler clock with the ADC off
    a running sampler clock resolved noise in every period and cost power and
    simulation time. The sampler clock is now gated with the ADC's power-down.
 
+Correction DAC DNL with its clock running
+   corr_dnl swept the code in DC with PH0 held low, so no latch, reset device
+   or switch of the correction DAC ever moved, and it saw only the static
+   mismatch of the sources (at most 0.26 LSB over 30 samples). Clocked, the
+   charge that a bit delivers in a period also depends on when its switches
+   move. The bench now clocks the DAC as the macro does and holds the codes
+   0, 1, 2, 4, 8, 16, 32, 31 and 63 for two periods each. On the DAC of the
+   pre-check run of 9c264ba it gave 0.29, 0.17, 0.69, 0.37 and 0.08 LSB at
+   ss_cold for samples 1 to 5, and 0.04 LSB without mismatch (hand runs with
+   the whole clock generator at reltol 1e-5, chgtol 1e-16 and 20 ps steps).
+   The first period after a code change carries the previous code's
+   return-to-zero edge, about 3 LSB in these runs, so a code is read over
+   its second period.
+
+Scaled latch for each bit
+   The first repair sized each bit's latch and switch-gate inverters with
+   its weight, which gives bit 5 the edges of bit 0. The 31 to 32 step
+   without mismatch went from +0.04 to -0.16 LSB at ss_cold, and sample 1
+   from 0.29 to 0.31 LSB (hand runs, whole clock generator). Each bit now
+   carried about 0.04 LSB of charge that does not scale with its weight,
+   from the 4 fF of wire that every bit's common node had whatever its size.
+
+Common node charge pumped by the switch pair's mismatch
+   The second repair made bit k of 2^k unit cells, each with its own latch,
+   inverters, switches and common nodes with the main cell's 4 fF of wire.
+   The step without mismatch fell to 0.001 LSB, but samples 1 to 4 at
+   ss_cold gave 0.75, 0.56, 1.17 and 0.79 LSB. In every period one half of a
+   unit hands its common node from one switch to the other and back, and the
+   pair's Vth mismatch (about 28 mV for two minimum switches) moves the node
+   between the two. That charge on the node's 5.5 fF pumps from one output to
+   the other, about 4% of a unit's charge, random from unit to unit. Local
+   common nodes of 0.5 fF a unit gave 0.32, 0.31, 0.39 and 0.34 LSB.
+
+Longer switches
+   Switches 0.5 um long halve the pair's Vth mismatch and add next to nothing
+   to the common node, whose capacitance is the junctions and overlaps. With
+   them samples 1 to 8 at ss_cold gave 0.19, 0.21, 0.16, 0.16, 0.13, 0.20,
+   0.11 and 0.07 LSB, and 1 um switches 0.18, 0.20, 0.13 and 0.13 LSB on the
+   first four, too little more for twice the gate load. An inverter for the
+   complement of X shared by a whole bit, tried to cut leakage in PD, left
+   both input devices of bit 5 on for about a nanosecond as X rose in the
+   data phase, which pulled the latch side that was high towards ground. One
+   sample at ss_cold then showed a 6 ns excursion of the output, so each
+   unit keeps its own inverter. Figures in this entry and the one before are
+   hand runs of corr_dnl at reltol 1e-5, chgtol 1e-16 and 20 ps steps.
+
+corr_dnl at a cost CI can carry
+   A run with the whole clock generator took about 7 CPU-min at reltol 1e-5,
+   mostly in time steps at the phase ring's edges, and the row needs 90 runs.
+   corr_dnl therefore feeds the clock generator's own PH0 driver and wire
+   from an ideal phase pulse, and corr_dnl_clk (corners/by_hand.toml) keeps
+   the whole clock generator as its reference. The two gave every step within
+   0.0003 LSB of each other without mismatch at ss_cold, on the DAC before
+   the repair and on the scaled latch, and within 0.0001 LSB on the final DAC
+   at sample 1 of ss_cold (hand runs at reltol 1e-5, chgtol 1e-16 and 20 ps
+   steps). At the sign-off options (``klu xtrtol=20 reltol=1e-4``) the
+   trapezoidal rule left every step within 0.0006 LSB of those options on
+   samples 1 and 2 at each corner, but in the first run of all 90 samples it
+   stopped on a time step too small at 202.95 ns, a PH0 rising edge, in 4 of
+   the 30 samples at ss_cold. A larger iteration limit, gmin, a shunt on
+   every node and 100 ohm in the clock generator's static lines did not
+   help. Gear integration at the same tolerances ran every
+   sample and left every step within 0.018 LSB of the trapezoidal reference
+   on samples 1 and 2 at each corner, for about 45 CPU-s a run, so corr_dnl
+   runs with it. reltol 1e-3 stopped with a time step too small. The levels
+   from the output currents and from the voltages across the loads agree
+   within 0.0001 LSB.
+
 Core layout
 -----------
 

@@ -316,3 +316,9 @@ timing.
        38.1 and 36.2 dB at tt, ss_cold and ff_hot in the pre-check run of
        9c264ba, with both rings inside 50 to 134 MHz (README). loop_step is
        not built (pending).
+   * - V14
+     - high
+     - corr_dnl swept the code in DC with PH0 held low, so the correction
+       DAC never switched. Clocked, it missed 0.5 LSB at ss_cold.
+     - Unit cells for every bit, local common nodes, 0.5 um switches.
+     - corr_dnl clocked in CI (README).

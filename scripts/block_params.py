@@ -87,7 +87,7 @@ def source_currents(folder, header, netlist):
 # correction DAC levels
 def correction_levels(folder, header, netlist):
     control = ["dc vcode 0 63 1", "let sunk = i(vmn) - i(vmp)", "wrdata corr.txt sunk"]
-    run_deck("corr", circuit(ROOT / "benches/corr_dnl.sp"), control, folder, header, netlist)
+    run_deck("corr", circuit(ROOT / "benches/corr_dc.sp"), control, folder, header, netlist)
     data = read_columns(folder / "corr.txt", 2, exact=True)
     if len(data) != 64 or np.any(np.abs(data[:, 0] - np.arange(64)) > 1e-6):
         raise MeasureError("corr.txt does not hold codes 0 to 63")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """A bench deck made runnable inside a command bench, on signoff's header and cell netlist."""
 
+import contextlib
 import os
 import re
 import subprocess
@@ -174,12 +175,13 @@ def transient_seconds(text, where):
     return float(found[-1])
 
 
-def run_in_slot(deck, outputs, folder=None, name="run", priority=slots.DEFAULT):
+def run_in_slot(deck, outputs, folder=None, name="run", priority=slots.DEFAULT, take=True):
     """Runs a bench deck in signoff's run folder, holding one slot of the pool.
 
     Returns the transient CPU seconds once the run has written every file in outputs. Outputs of
     an earlier run are removed first, so that a run which writes nothing cannot pass on them. A
-    longer run asks for its slot with a higher priority.
+    longer run asks for its slot with a higher priority. With take False the caller already
+    holds the slot.
     """
     missing = [variable for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(variable)]
     if folder is None and not os.environ.get("SIGNOFF_DIR"):
@@ -190,7 +192,7 @@ def run_in_slot(deck, outputs, folder=None, name="run", priority=slots.DEFAULT):
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     text = build(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, ROOT)
-    with slots.slot(priority):
+    with slots.slot(priority) if take else contextlib.nullcontext():
         log = run(text, folder, name)
     absent = [output for output in outputs if not (folder / output).is_file()]
     if absent:

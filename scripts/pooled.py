@@ -10,9 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import command_deck  # noqa: E402
 import slots  # noqa: E402
-from wavefile import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -34,9 +32,18 @@ def main(argv=None):
     if not measurement:
         print("pooled: no measurement command after --", file=sys.stderr)
         return 1
+    # Up to 90 runs can wait for a slot at once, so the deck tools and NumPy load only once the
+    # slot is held.
     try:
-        seconds = command_deck.run_in_slot(args.deck, args.writes, priority=args.priority)
-    except (MeasureError, slots.SlotError) as error:
+        with slots.slot(args.priority):
+            import command_deck
+            from wavefile import MeasureError
+            try:
+                seconds = command_deck.run_in_slot(args.deck, args.writes, take=False)
+            except MeasureError as error:
+                print(f"pooled: {error}", file=sys.stderr)
+                return 1
+    except slots.SlotError as error:
         print(f"pooled: {error}", file=sys.stderr)
         return 1
 

@@ -37,7 +37,10 @@ every corner (Simulator options, below). The tables below come from one run of `
 on a clean clone of commit 9c264ba, named "pre-check run", with the extracted core. The
 commits after it split tone_off into two segments in place of four, drop the warm-up of
 whole's later segments and move launch to a configuration of its own at cheaper options
-(CPU time, below), so the landing run joins the same records from other segments.
+(CPU time, below), so the landing run joins the same records from other segments. The
+correction DAC was rebuilt after that run (below), and whole now takes three segments. The
+corr_dnl and corr_dc_dnl figures, marked (9), come from one hand run of `signoff sim
+signoff/zinmnc.toml corr_dnl corr_dc` at the three corners on this design's schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -51,7 +54,7 @@ whole's later segments and move launch to a configuration of its own at cheaper 
 | wake: PD release to 1 LSB, no capacitance on IREF | at most 1.0 us | 0.425 us | 0.475 us | 0.450 us | wake |
 | adc_start: both rings within 5% | at most 1.0 us | 0.191 us | 0.249 us | 0.263 us | adc_start |
 | pd_current (stretch), ff_hot, every element and correction bit low | at most 2 uA | | | 4.38 uA | pd |
-| corr_dnl: worst of 30 mismatch samples, DC sweep with the clock stopped | at most 0.5 LSB | 0.239 LSB | 0.261 LSB | 0.218 LSB | corr_dnl |
+| corr_dnl: worst of 30 mismatch samples, clocked (9) | at most 0.5 LSB | 0.201 LSB | 0.208 LSB | 0.182 LSB | corr_dnl |
 | rtl_bench, rtl_reset | 0 failures, 0 unknown outputs | 0, 0 | | | rtl |
 
 Once the runs were converged, main_typ and main_corners hold at every corner with about
@@ -68,11 +71,23 @@ reference, an ideal 50 uA source with no capacitance on the IREF pin. In power-d
 switch opens and such a source pulls the pin up, so capacitance there is charged and dumped
 into the bias at release, which lengthens the wake-up.
 
-The corr_dnl figures come from a DC sweep of the code with PH0 held low, so the correction
-DAC never switches and only the static mismatch of its sources shows. With its clock running
-the row fails at ss_cold under mismatch, because the charge that each bit delivers in a
-period also depends on when its switches move, and that moves with the mismatch of its
-switches, cascodes, latch and drivers.
+corr_dnl clocks the correction DAC as the macro does and holds the codes 0, 1, 2, 4, 8, 16,
+32, 31 and 63 for two periods each. scripts/corr_dnl.py takes each code's level as the exact
+mean of the output current over its second period, PH0 rise to PH0 rise, because the first
+carries the previous code's return-to-zero edge. The weights of the one-hot codes give every
+step of the binary DAC, and the step from 31 to 32 and the end points come from their own
+codes. PH0 comes from the clock generator's own PH0 driver and wire, fed by an ideal phase
+pulse. With the whole clock generator (corr_dnl_clk in corners/by_hand.toml) a run costs six
+times as much, and one mismatch sample at ss_cold gave the same steps within 0.0001 LSB (design
+notes, where the simulator options are shown converged). The DC sweep with the clock stopped,
+which sees only the static mismatch of the sources, stays as the project's row corr_dc_dnl.
+
+Clocked, the correction DAC that the pre-check run held missed corr_dnl at ss_cold (0.69 LSB
+on one of five samples), although its DC sweep gave at most 0.26 LSB. Bit k is now 2^k unit
+cells, each with its own latch, switch-gate inverters, switches and local common nodes, so
+every bit has the same edges and the same charge a unit, and the switches are 0.5 um long,
+which halves the Vth mismatch that pumps charge through each switching half's common node
+(design notes, "Correction DAC DNL with its clock running" and the entries after it).
 
 The project adds rows of its own. The launch rows come from a bench that sweeps the
 element bits' launch around latch A's evaluation window (PH1), and the ring rows from
@@ -86,6 +101,7 @@ vi_range, which sweeps the V/I over the corner's own output range.
 | ring_fmin: slowest ring over the output range | at least 40 MHz | 72.6 MHz | 74.6 MHz | 50.4 MHz |
 | ring_fmax: fastest ring over the output range | at most 160 MHz | 128.5 MHz | 134.3 MHz | 99.9 MHz |
 | vi_saturation: least V/I saturation margin over the output range | at least 0.05 V | 0.188 V | 0.126 V | 0.180 V |
+| corr_dc_dnl: correction DAC DNL from a DC sweep with the clock stopped, worst of 30 samples (9) | at most 0.5 LSB | 0.253 LSB | 0.276 LSB | 0.232 LSB |
 
 The launch margins are counted at the drivers' inputs from CLK40's falling edge at the
 clock generator, where the logic launches the bits, so the logic's own clock-to-output
@@ -187,7 +203,7 @@ ff_hot against 61.34, 62.12 and 60.68 dB from the transistors, so agree_db is 0.
 1.45 dB against its 2 dB. The 3.7 to 8.7 dB of earlier landings came from the transistor
 runs' simulator error, not from the model.
 
-whole and tone_off split their 128 periods into segments (4 by default) that run side by
+whole and tone_off split their 128 periods into segments (three for whole and two for tone_off) that run side by
 side, each its own ngspice run from reset in its own folder (scripts/segments.py). The
 segment runner writes a sample shift to tone_start.txt there, and the tone wrapper starts
 its data source at that sample and steps the DEM's LFSR as far ahead after reset, so a
@@ -280,7 +296,7 @@ latches' feet, and every other row predates both.
 |---|---|---|---|---|---|
 | cell_headroom (2) | lowest output (V) | 1.008 | 1.039 | 1.276 | 1.186 |
 | cell_headroom (2) | cascode Vds, switch margin (V) | 0.236, 0.355 | 0.241, 0.412 | 0.374, 0.562 | 0.379, 0.416 |
-| corr_dnl (2) | LSB without mismatch (uA) | 0.446 | 0.516 | 0.467 | 0.489 |
+| corr_dc (2) | LSB without mismatch (uA) | 0.446 | 0.516 | 0.467 | 0.489 |
 | core_dc (2) | element 0, four sources (uA) | 0.976 | 0.976 | 0.976 | 0.976 |
 | launch (6) | hold, setup (ns) | 10.12, 14.88 | 10.15, 14.85 | 10.49, 15.07 | 10.11, 14.89 |
 | wake (6) | PD release to 1 LSB (us) | 0.75 | 0.60 | 0.65 | 0.65 (5) |
@@ -352,10 +368,11 @@ whole has asked. The priority ranks a run's expected length:
 | segments of tone_off, launch, wake | 3 |
 | adc_start, pd | 2 |
 | tone_off's block runs and loop model | 1 |
+| corr_dnl's 90 runs | 0.5 |
 
 The benches' command lines in `signoff/zinmnc.toml` carry the priority, except for the
 block runs and the model, whose rank is set in scripts/tone_off.py. The light plain decks
-(corr_dnl, rtl, vi_range and the rest) and the dac_core configuration run beside the pool
+(corr_dc, rtl, vi_range and the rest) and the dac_core configuration run beside the pool
 without a slot, because their runs are short and small beside a 2.3 GB whole-circuit run.
 Without ZINMNC_SLOTS, as in a hand run, nothing waits for a slot. With it set and no server
 answering, a run fails rather than run outside the pool. `python3 scripts/slots.py status
@@ -379,8 +396,8 @@ make test    # builds the logic and runs the script tests
 `make typ` draws and extracts the core first, because every bench that holds it simulates
 its extraction. Other targets: `make core` and `make pex` (draw the core, then check,
 extract and merge it, printing the device count), `make corners` (the whole run at every
-corner), `make wake` (settling after PD release), `make mismatch` (the correction DAC's DNL
-over 30 mismatch samples), `make crossed` and `make rz-error` (the hand-run benches of
+corner), `make wake` (settling after PD release), `make mismatch` (the correction DAC's clocked DNL
+over 30 mismatch samples at tt), `make crossed` and `make rz-error` (the hand-run benches of
 corners/by_hand.toml), `make rtl-check` (the logic's self-checking bench and reset test),
 `make model` (the loop model's three Verilator builds), `make mnc` (the mnc bench at tt,
 ss_cold and ff_hot), `make flow` (the engine through the stock OpenROAD flow),

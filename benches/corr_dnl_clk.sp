@@ -37,7 +37,7 @@ clclk40 lclk40 0 5f
 + v(xclk.q3c)={vdd} v(xclk.xc3.xff.sa)=0 v(xclk.xc3.xff.mb)=0 v(xclk.xc3.xff.ma)={vdd}
 
 * The correction LSB is 0.2 mV across the loads, so this bench runs tighter than the macro's
-* sign-off options (design notes, with the convergence table).
+* sign-off options, as the reference for corr_dnl (design notes).
 .control
 set num_threads=1
 option klu reltol=1e-5 chgtol=1e-16

@@ -597,6 +597,12 @@ Longer switches
    unit keeps its own inverter. Figures in this entry and the one before are
    hand runs of corr_dnl at reltol 1e-5, chgtol 1e-16 and 20 ps steps.
 
+Power-down current of the unit cells
+   The 63 unit cells' complement inverters and the larger ph0b and EVC drivers
+   leak from the driver supply in PD. pd at ff_hot rose from 4.38 to 5.93 uA
+   (hand run of the pd bench), 5.34 uA of it from the driver supply, on a
+   stretch row that was already missed.
+
 corr_dnl at a cost CI can carry
    A run with the whole clock generator took about 7 CPU-min at reltol 1e-5,
    mostly in time steps at the phase ring's edges, and the row needs 90 runs.

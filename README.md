@@ -397,7 +397,7 @@ make test    # builds the logic and runs the script tests
 its extraction. Other targets: `make core` and `make pex` (draw the core, then check,
 extract and merge it, printing the device count), `make corners` (the whole run at every
 corner), `make wake` (settling after PD release), `make mismatch` (the correction DAC's clocked DNL
-over 30 mismatch samples at tt), `make crossed` and `make rz-error` (the hand-run benches of
+over 30 mismatch samples at each corner), `make crossed` and `make rz-error` (the hand-run benches of
 corners/by_hand.toml), `make rtl-check` (the logic's self-checking bench and reset test),
 `make model` (the loop model's three Verilator builds), `make mnc` (the mnc bench at tt,
 ss_cold and ff_hot), `make flow` (the engine through the stock OpenROAD flow),

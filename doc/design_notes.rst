@@ -597,6 +597,24 @@ Longer switches
    unit keeps its own inverter. Figures in this entry and the one before are
    hand runs of corr_dnl at reltol 1e-5, chgtol 1e-16 and 20 ps steps.
 
+Correction DAC clocked while powered down
+   The first CI run with the unit cells (pre-check run of 5cfc507) missed agree
+   at ff_hot, 2.141 dB against 2. tone_off's transistor SNDR fell from 61.34,
+   62.12 and 60.68 dB (pre-check run of 9c264ba) to 60.67, 61.70 and 59.99
+   dB at tt, ss_cold and ff_hot, while the model stayed at 62.0 to 62.2 dB.
+   With MNC_EN low the correction DAC is powered down, but its latches still
+   reset and evaluated every period, and the 63 unit latches and their
+   longer switches loaded VH, which the main drivers share, several times
+   more than the six latches before. The ph0b and EVC drivers' middle stages
+   are now NANDs with PD's complement, so a powered-down DAC holds every
+   latch in reset and its switches still (hand run with PD high: ph0b and
+   EVC flat). In the pre-check run of 95341bf tone_off gave 61.45, 62.12 and
+   60.87 dB and agree 0.74, 0.07 and 1.26 dB. Two costs of this change are
+   not traced. pd at ff_hot rose from 5.93 to 7.89 uA, and corr_dnl's 90
+   samples moved up as a whole, median from about 0.09 to 0.11 LSB and
+   worst from 0.208 to 0.344 LSB, where new devices in the netlist only
+   should have moved the kit's mismatch draws to other devices.
+
 Power-down current of the unit cells
    The 63 unit cells' complement inverters and the larger ph0b and EVC drivers
    leak from the driver supply in PD. pd at ff_hot rose from 4.38 to 5.93 uA

@@ -318,7 +318,7 @@ timing.
        not built (pending).
    * - V14
      - high
-     - corr_dnl swept the code in DC with PH0 held low, so the correction
-       DAC never switched. Clocked, it missed 0.5 LSB at ss_cold.
-     - Unit cells for every bit, local common nodes, 0.5 um switches.
-     - corr_dnl clocked in CI (README).
+     - corr_dnl swept the code in DC with PH0 held low. Clocked, the
+       correction DAC missed 0.5 LSB at ss_cold.
+     - Unit cells, local common nodes, 0.5 um switches.
+     - corr_dnl clocked in CI, worst 0.344 LSB (pre-check run of 95341bf).

@@ -34,37 +34,37 @@ judged by `signoff run` in CI at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resis
 capacitors high) and ff_hot (1.98 V, 105 C, resistors and capacitors low), at simulator
 options shown to leave tone_off's period means within 0.1 LSB rms of a reltol 1e-5 run at
 every corner (Simulator options, below). The tables below come from one run of `.ci/run`
-on a clean clone of commit 9c264ba, named "pre-check run", with the extracted core. The
-commits after it split tone_off into two segments in place of four, drop the warm-up of
-whole's later segments and move launch to a configuration of its own at cheaper options
-(CPU time, below), so the landing run joins the same records from other segments. The
-correction DAC was rebuilt after that run (below), and whole now takes three segments. The
-corr_dnl and corr_dc_dnl figures, marked (9), come from one hand run of `signoff sim
-signoff/zinmnc.toml corr_dnl corr_dc` at the three corners on this design's schematic.
+on a clean clone of commit 95341bf, named "pre-check run", with the extracted core. The
+commits after it change documents only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 59.58 dB | 59.74 dB | 58.73 dB | whole |
-| SFDR, whole circuit | (printed) | 67.32 dBc | 70.25 dBc | 66.68 dBc | whole |
-| ADC SNDR from the decimated codes | (printed) | 36.77 dB | 38.09 dB | 36.19 dB | whole |
-| power: analog and driver supplies | at most 12 mW at tt | 4.89 mW | 4.10 mW | 5.78 mW | whole |
-| sfdr: DEM and MNC off, ADC off | at least 50 dBc, extracted core | 67.92 dBc | 69.54 dBc | 67.61 dBc | tone_off |
-| SNDR, DEM and MNC off, ADC off | (printed) | 61.34 dB | 62.12 dB | 60.68 dB | tone_off |
-| agree: model against transistors | at most 2 dB | 0.84 dB | 0.08 dB | 1.45 dB | tone_off |
+| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 58.48 dB | 59.21 dB | 57.52 dB | whole |
+| SFDR, whole circuit | (printed) | 66.45 dBc | 67.63 dBc | 64.99 dBc | whole |
+| ADC SNDR from the decimated codes | (printed) | 38.52 dB | 37.40 dB | 37.48 dB | whole |
+| power: analog and driver supplies | at most 12 mW at tt | 4.98 mW | 4.17 mW | 5.90 mW | whole |
+| sfdr: DEM and MNC off, ADC off | at least 50 dBc, extracted core | 67.98 dBc | 69.35 dBc | 67.66 dBc | tone_off |
+| SNDR, DEM and MNC off, ADC off | (printed) | 61.45 dB | 62.12 dB | 60.87 dB | tone_off |
+| agree: model against transistors | at most 2 dB | 0.74 dB | 0.07 dB | 1.26 dB | tone_off |
 | wake: PD release to 1 LSB, no capacitance on IREF | at most 1.0 us | 0.425 us | 0.475 us | 0.450 us | wake |
 | adc_start: both rings within 5% | at most 1.0 us | 0.191 us | 0.249 us | 0.263 us | adc_start |
-| pd_current (stretch), ff_hot, every element and correction bit low | at most 2 uA | | | 4.38 uA | pd |
-| corr_dnl: worst of 30 mismatch samples, clocked (9) | at most 0.5 LSB | 0.201 LSB | 0.208 LSB | 0.182 LSB | corr_dnl |
+| pd_current (stretch), ff_hot, every element and correction bit low | at most 2 uA |  | | 7.89 uA | pd |
+| corr_dnl: worst of 30 mismatch samples, clocked | at most 0.5 LSB | 0.320 LSB | 0.344 LSB | 0.290 LSB | corr_dnl |
 | rtl_bench, rtl_reset | 0 failures, 0 unknown outputs | 0, 0 | | | rtl |
 
-Once the runs were converged, main_typ and main_corners hold at every corner with about
-3 dB to spare, the loop model agrees with tone_off within 0.08 to 1.45 dB, and the ADC
-gives 36 to 38 dB from its codes at every corner, including ff_hot. The misses of earlier landings (51.9 and 49.3 dB at tt and ss_cold, 10.5 dB of ADC
+Once the runs were converged, main_typ and main_corners hold at every corner with 1.5 to
+3.2 dB to spare, the loop model agrees with tone_off within 0.07 to 1.26 dB, and the ADC
+gives 37 to 39 dB from its codes at every corner, including ff_hot. whole's SNDR at tt and
+ff_hot is about 1.1 dB under the pre-check run of 9c264ba (59.58 and 58.73 dB), with the
+correction DAC's unit cells running beside the array and whole in three segments, and which
+of the two moves it is not traced. The misses of earlier landings (51.9 and 49.3 dB at tt and ss_cold, 10.5 dB of ADC
 SNDR at ff_hot, tone_off's fall at tt when the clock generator was rewritten) were the
 simulator's: the old options (``chgtol=1e-13``, reltol 1e-3) put the output 1 to 3.5 LSB rms
 off inside the switching edges (design notes, "Sign-off options that missed the output by
-over an LSB"). pd_current stays a missed stretch row, 4.38 uA of which 3.79 uA flows
-from the driver supply. That figure is for the pd bench's state, with every element and
+over an LSB"). pd_current stays a missed stretch row, 7.89 uA of which 7.29 uA flows from
+the driver supply, against 4.38 uA with the correction DAC before its unit cells and 5.93 uA
+with the unit cells before their latches were held in reset in power-down (design notes).
+That figure is for the pd bench's state, with every element and
 correction bit low: the driver latches leak according to the code they hold, so with bits
 high the current in power-down is higher. The wake figures hold for the wake bench's
 reference, an ideal 50 uA source with no capacitance on the IREF pin. In power-down the pin's
@@ -82,12 +82,17 @@ times as much, and one mismatch sample at ss_cold gave the same steps within 0.0
 notes, where the simulator options are shown converged). The DC sweep with the clock stopped,
 which sees only the static mismatch of the sources, stays as the project's row corr_dc_dnl.
 
-Clocked, the correction DAC that the pre-check run held missed corr_dnl at ss_cold (0.69 LSB
-on one of five samples), although its DC sweep gave at most 0.26 LSB. Bit k is now 2^k unit
-cells, each with its own latch, switch-gate inverters, switches and local common nodes, so
-every bit has the same edges and the same charge a unit, and the switches are 0.5 um long,
-which halves the Vth mismatch that pumps charge through each switching half's common node
-(design notes, "Correction DAC DNL with its clock running" and the entries after it).
+Clocked, the correction DAC of the pre-check run of 9c264ba missed corr_dnl at ss_cold (0.69
+LSB on one of five samples), although its DC sweep gave at most 0.26 LSB. Bit k is now 2^k
+unit cells, each with its own latch, switch-gate inverters, switches and local common nodes,
+so every bit has the same edges and the same charge a unit, and the switches are 0.5 um
+long, which halves the Vth mismatch that pumps charge through each switching half's common
+node. A powered-down correction DAC holds every latch in reset (design notes, "Correction
+DAC DNL with its clock running" and the entries after it). Before that last change, a hand
+run of all 90 samples gave 0.201, 0.208 and 0.182 LSB at tt, ss_cold and ff_hot. With it the
+kit's mismatch draws fall on other devices, and the pre-check run's 0.320, 0.344 and 0.290
+LSB come from a distribution whose median also rose, from about 0.09 to 0.11 LSB, which is
+not traced.
 
 The project adds rows of its own. The launch rows come from a bench that sweeps the
 element bits' launch around latch A's evaluation window (PH1), and the ring rows from
@@ -95,23 +100,21 @@ vi_range, which sweeps the V/I over the corner's own output range.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| launch_hold: from CLK40's fall back to the nearest launch that overwrites latch A | at least 3 ns | 10.19 ns | 10.20 ns | 9.99 ns |
-| launch_setup: from CLK40's fall to the nearest launch that latch A misses | at least 3 ns | 14.81 ns | 14.80 ns | 15.01 ns |
+| launch_hold: from CLK40's fall back to the nearest launch that overwrites latch A | at least 3 ns | 10.20 ns | 10.22 ns | 10.02 ns |
+| launch_setup: from CLK40's fall to the nearest launch that latch A misses | at least 3 ns | 14.80 ns | 14.77 ns | 14.98 ns |
 | launch_nominal: wrong element states away from the swept launches | 0 | 0 | 0 | 0 |
 | ring_fmin: slowest ring over the output range | at least 40 MHz | 72.6 MHz | 74.6 MHz | 50.4 MHz |
 | ring_fmax: fastest ring over the output range | at most 160 MHz | 128.5 MHz | 134.3 MHz | 99.9 MHz |
 | vi_saturation: least V/I saturation margin over the output range | at least 0.05 V | 0.188 V | 0.126 V | 0.180 V |
-| corr_dc_dnl: correction DAC DNL from a DC sweep with the clock stopped, worst of 30 samples (9) | at most 0.5 LSB | 0.253 LSB | 0.276 LSB | 0.232 LSB |
+| corr_dc_dnl: correction DAC DNL from a DC sweep with the clock stopped, worst of 30 samples at tt | at most 0.5 LSB | 0.215 LSB | | |
 
 The launch margins are counted at the drivers' inputs from CLK40's falling edge at the
 clock generator, where the logic launches the bits, so the logic's own clock-to-output
 delay adds to the hold margin and takes from the setup margin. Latch A is transparent for
-all of PH1, so the window closes as PH1 falls, about 10.2 ns before CLK40 falls. In the
-pre-check run launch ran at the sign-off options of the macro. It now runs in
-signoff/zinmnc_launch.toml at ``xtrtol=20`` with reltol at 1e-3, because its rows are
-margins of several ns. One hand run of that configuration at tt gave 10.20 and 14.80 ns and
-no wrong state, with 82,191 Newton iterations against 176,592 at the macro's options. Its
-CPU time (2547 s) was taken at low priority beside the pre-check run and does not compare.
+all of PH1, so the window closes as PH1 falls, about 10.2 ns before CLK40 falls. launch runs
+in signoff/zinmnc_launch.toml at ``xtrtol=20`` with reltol at 1e-3, because its rows are
+margins of several ns, and a hand run of that configuration at tt took half the Newton
+iterations of the macro's options for the same margins to 0.01 ns.
 
 ### Simulator options
 
@@ -314,37 +317,32 @@ settles in 0.75 us there.
 
 ## CPU time
 
-Transient CPU time of every bench in the pre-check run, at the sign-off options with eight
-runs sharing the eight cores. Segmented benches give the sum of their segments, and the
-longest single run in parentheses.
+Transient CPU time of every bench in the pre-check run of 95341bf, at the sign-off options
+with eight runs sharing the eight cores. Segmented benches give the sum of their segments,
+and the longest single run in parentheses.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| whole, four segments | 142.0 min (36.1) | 152.6 min (38.9) | 144.0 min (37.0) |
-| tone_off, four segments | 73.1 min (19.9) | 73.7 min (19.7) | 76.5 min (20.7) |
-| tone_off's block runs | 5.8 min | 5.2 min | 4.8 min |
-| wake | 19.6 min | 18.4 min | 17.8 min |
-| launch | 30.0 min | 27.1 min | 24.7 min |
-| adc_start | 9.1 min | 8.2 min | 9.0 min |
-| pd | | | 5.2 min |
+| whole, three segments | 109.9 min (37.0) | 110.0 min (37.0) | 106.7 min (37.6) |
+| tone_off, two segments | 56.3 min (28.7) | 52.1 min (27.9) | 57.9 min (29.6) |
+| tone_off's block runs | 4.1 min | 3.8 min | 4.0 min |
+| wake | 14.4 min | 13.9 min | 13.9 min |
+| adc_start | 5.0 min | 5.7 min | 9.5 min |
+| launch | 9.3 min | 9.1 min | 9.1 min |
+| pd | | | 4.7 min |
+| corr_dnl, 30 samples | 17.0 min | 17.0 min | 17.5 min |
 
-The pre-check run took 126 minutes, over the 100 minutes that CI aims at and over its hard
-two hours. It ended SIGNOFF FAIL only because main_typ, main_corners and agree, which it met,
-were still on the pending list; dac_core ended SIGNOFF PASS. Before the levers, today's benches at these options would have
-needed about 1,100 CPU-min (the CPU times of the CI run of a08e9f5 scaled by the 2.38 that
-the options cost on the tone_off deck at tt, an estimate, not a measurement). The levers
-were the bias settling within about 200 ns, so the record starts at 300 ns in tone_off and
-500 ns in whole in place of 750 ns, tone_off without the stopped rings and samplers (0.003
-LSB rms from the full deck at tt, a quarter less CPU), the segments run side by side, and a
-slot pool that starts the longest runs first. A smooth clock source was tried again and
-dropped (design notes). After the pre-check run, tone_off went to two segments, whole's
-later segments lost their warm-up and launch moved to cheaper options, which take
-about 110 CPU-min off its total. A longest-first schedule of the pre-check's own run times on
-eight slots gives 124 minutes for the pre-check (it took 126) and 98 minutes for the landed
-commit, plus the build and the fault runs, so the landing run is expected near 105 minutes.
-That is an estimate: the landed commit has had no whole run of `.ci/run`. wake takes 18 to 20 CPU-min against its budget of 10, and
-whole's segments 36 to 39 against the 45 minutes that one CI job may take. Both stay in
-`signoff/pending`.
+The pre-check run took 92 minutes, under CI's hard two hours and the 100 minutes that CI
+aims at. The first pre-check run of this design, before a powered-down correction DAC held its
+latches in reset, took 100 minutes. corr_dnl's 90 runs, about half a CPU-min each, fill the pool's gaps at the lowest
+priority. To make room for them whole went from four segments to three: each segment spends
+20 periods in start-up before the ADC's codes are valid, so three segments simulate 188
+periods a corner against 208. Before these runs, the levers were the bias settling within
+about 200 ns, so the record starts at 300 ns in tone_off and 500 ns in whole, tone_off without
+the stopped rings and samplers (0.003 LSB rms from the full deck at tt), the segments run side
+by side, and a slot pool that starts the longest runs first. A smooth clock source was tried
+and dropped (design notes). wake takes about 14 CPU-min against its budget of 10, and adc_start
+5.0 to 9.5 against 5. Both stay in `signoff/pending`.
 
 The whole list of what is not yet met or not yet built is `signoff/pending`, which CI
 prints.

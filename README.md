@@ -342,7 +342,8 @@ about 200 ns, so the record starts at 300 ns in tone_off and 500 ns in whole, to
 the stopped rings and samplers (0.003 LSB rms from the full deck at tt), the segments run side
 by side, and a slot pool that starts the longest runs first. A smooth clock source was tried
 and dropped (design notes). wake takes about 14 CPU-min against its budget of 10, and adc_start
-5.0 to 9.5 against 5. Both stay in `signoff/pending`.
+5.0 to 9.5 against 5, and corr_dnl about 34 CPU-s a sample against the few seconds that
+the plan gave its DC sweep. All three stay in `signoff/pending`.
 
 The whole list of what is not yet met or not yet built is `signoff/pending`, which CI
 prints.

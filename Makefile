@@ -118,11 +118,16 @@ pex: core
 # each block's shortest bench at the crossed corners, and the RZ error bench, by hand and never in CI
 CROSSED := ss_hot ff_cold ss_rlow ff_rhigh
 CROSSED_BENCHES := cell_headroom corr_dc core_dc launch wake adc_start pd vi_range
+# corr_dnl's 30 mismatch samples a corner, this many at once
+CROSSED_JOBS ?= 4
 
 crossed: pex
 	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED); do \
 	  $(SIGNOFF) sim corners/by_hand.toml $$bench --corner $$corner --samples 0 \
 	    --out $(BUILD)/crossed/$$bench-$$corner || exit 1; done; done
+	@for corner in $(CROSSED); do \
+	  $(SIGNOFF) sim corners/by_hand.toml corr_dnl --corner $$corner --samples 30 -j $(CROSSED_JOBS) \
+	    --out $(BUILD)/crossed/corr_dnl-$$corner || exit 1; done
 
 rz-error: pex
 	$(SIGNOFF) sim corners/by_hand.toml rz_error --corner tt,ss_cold,ff_hot --out $(BUILD)/rz_error

@@ -1,7 +1,8 @@
 zinmnc cell headroom at full scale
 * Bias, array and loads at code 1086, so OUTN carries the full 1.062 mA and sits at the lowest
 * output of the corner. Element 0 (a 1 with C = 1, whose midpoint is labelled in the drawn core)
-* is read at the end of PH4 of the second period. The core devices' own vdsat needs the
+* is read at the end of PH4 of the eighth period. The lines settle from the operating point
+* within about 150 ns. Read in the second period, the cascode's Vds was 42 mV short at ss_cold. The core devices' own vdsat needs the
 * schematic (signoff sim --schematic), because the extracted devices are renumbered.
 
 .include ../spice/bias.sp
@@ -49,11 +50,11 @@ xload outp outn vdda 0 dac_load
 .control
 set num_threads=1
 option klu
-tran 20p 49.5n
-meas tran vout_low find v(outn) at=49.5n
-meas tran vd find v(xarray.d0a1) at=49.5n
-meas tran vs find v(xarray.xcore.s0a1) at=49.5n
-meas tran sat_sw find @m.xarray.xcell0.xa1n.msky130_fd_pr__nfet_01v8[vdsat] at=49.5n
+tran 20p 199.5n
+meas tran vout_low find v(outn) at=199.5n
+meas tran vd find v(xarray.d0a1) at=199.5n
+meas tran vs find v(xarray.xcore.s0a1) at=199.5n
+meas tran sat_sw find @m.xarray.xcell0.xa1n.msky130_fd_pr__nfet_01v8[vdsat] at=199.5n
 let vds_switch_v = vout_low - vd
 let vds_cascode_v = vd - vs
 let vds_source_v = vs

@@ -609,17 +609,39 @@ Correction DAC clocked while powered down
    are now NANDs with PD's complement, so a powered-down DAC holds every
    latch in reset and its switches still (hand run with PD high: ph0b and
    EVC flat). In the pre-check run of 95341bf tone_off gave 61.45, 62.12 and
-   60.87 dB and agree 0.74, 0.07 and 1.26 dB. Two costs of this change are
-   not traced. pd at ff_hot rose from 5.93 to 7.89 uA, and corr_dnl's 90
-   samples moved up as a whole, median from about 0.09 to 0.11 LSB and
-   worst from 0.208 to 0.344 LSB, where new devices in the netlist only
-   should have moved the kit's mismatch draws to other devices.
+   60.87 dB and agree 0.74, 0.07 and 1.26 dB. pd at ff_hot rose from 5.93 to
+   7.89 uA and corr_dnl's worst from 0.208 to 0.344 LSB, both traced in the
+   two entries below.
 
 Power-down current of the unit cells
    The 63 unit cells' complement inverters and the larger ph0b and EVC drivers
    leak from the driver supply in PD. pd at ff_hot rose from 4.38 to 5.93 uA
    (hand run of the pd bench), 5.34 uA of it from the driver supply, on a
    stretch row that was already missed.
+
+Driver leakage with the latches held in reset
+   Held in reset, ph0b and EVC sit low in PD, which leaves the PMOS of their
+   last stages off (24 and 12 um of standard-Vt width). Device currents of a
+   pd run at ff_hot put 2.33 and 1.16 uA in them, of the 7.29 uA from the
+   driver supply. Before, ph0b sat high and only its 12 um NMOS leaked. The
+   two PMOS are now hvt, as in the clock generator: 0.4 and 0.3 nA, 3.80 uA
+   from the driver supply and 4.39 uA in all (hand runs of the pd bench
+   with device currents saved, ff_hot). With them corr_dnl at ss_cold gave
+   0.329 LSB worst of 30 (hand run).
+
+Corner runs of corr_dnl share their dies
+   The gated DAC's corr_dnl rose from 0.208 to 0.344 LSB worst of 30 at
+   ss_cold, and its 31 to 32 step spread from 0.106 to 0.13 to 0.145 LSB at
+   every corner. Samples of one netlist are the same dies at every corner:
+   the steps of sample n correlate by 0.97 to 0.98 between ss_hot and
+   ff_cold. A netlist with other devices draws other dies (correlation -0.16
+   and -0.39 between netlists). So the rise was one set of 30 dies against
+   another, and the spread of each, 0.106 LSB before the gating (5cfc507)
+   and 0.132 LSB after it at ss_hot, differs by about two standard errors of
+   a 30-sample estimate. With the hvt drivers the same step spreads by 0.100
+   to 0.112 LSB. sqrt(63) times the spread of one unit (weight 0, 0.014 to
+   0.018 LSB) gives 0.11 to 0.14 LSB. Hand runs of 30 samples at each of
+   ss_cold and the four crossed corners.
 
 corr_dnl at a cost CI can carry
    A run with the whole clock generator took about 7 CPU-min at reltol 1e-5,
@@ -806,6 +828,15 @@ ADC codes of a later segment
 
 Sign-off runs
 -------------
+
+Headroom read before the lines settled
+   cell_headroom read the cell 49.5 ns after its operating point. At ss_cold
+   the cascode's drain was then still rising: the cascode's Vds read 0.217 V
+   at 49.5 ns, 0.256 V at 99.5 ns and 0.259 V from 150 ns on, the lowest
+   output 1.011 V against 1.031 V (hand run to 350 ns, extracted core). So
+   the fall from 0.276 V that the fourfold reference seemed to cost was
+   mostly a read in start-up, and the 0.276 V before it was read the same
+   way. The bench now reads at 199.5 ns, the end of PH4 of the eighth period.
 
 Power-down current off by the first step
    The pd bench, once a command bench, gave 0.155598 uA at tt against the

@@ -20,18 +20,19 @@ xevn2 evc0 pd2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2
 * unit drive of ph0b and EVC
 * The middle stages are NANDs with PD's complement, so a powered-down DAC holds every latch in
 * reset and its switches still. Clocked while off, the 63 unit latches loaded VH every period,
-* which cost tone_off 0.4 to 0.7 dB.
+* which cost tone_off 0.4 to 0.7 dB. Held low in PD, ph0b and EVC leave the big PMOS off, and
+* standard-Vt ones leaked 3.5 uA at ff_hot, so these two are hvt, as in the clock generator.
 xph0xpa ph0x ph0b0 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xph0xpb ph0x pdb VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xph0xna ph0x ph0b0 ph0xs VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xph0xnb ph0xs pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.580 as=0.580 pd=4.58 ps=4.58
-xph0bbp ph0b ph0x VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=12 mult=12 ad=0.580 as=0.580 pd=4.58 ps=4.58
+xph0bbp ph0b ph0x VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 m=12 mult=12 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xph0bbn ph0b ph0x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=12 mult=12 ad=0.290 as=0.290 pd=2.58 ps=2.58
 xevxpa evx evc0 VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xevxpb evx pdb VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xevxna evx evc0 evxs VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xevxnb evxs pdb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
-xevcp evc evx VDDDRV VDDDRV sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=6 mult=6 ad=0.580 as=0.580 pd=4.58 ps=4.58
+xevcp evc evx VDDDRV VDDDRV sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 m=6 mult=6 ad=0.580 as=0.580 pd=4.58 ps=4.58
 xevcn evc evx VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=6 mult=6 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * power-down

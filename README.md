@@ -61,10 +61,10 @@ of the two moves it is not traced. The misses of earlier landings (51.9 and 49.3
 SNDR at ff_hot, tone_off's fall at tt when the clock generator was rewritten) were the
 simulator's: the old options (``chgtol=1e-13``, reltol 1e-3) put the output 1 to 3.5 LSB rms
 off inside the switching edges (design notes, "Sign-off options that missed the output by
-over an LSB"). pd_current stays a missed stretch row, 7.89 uA of which 7.29 uA flows from
-the driver supply, against 4.38 uA with the correction DAC before its unit cells and 5.93 uA
-with the unit cells before their latches were held in reset in power-down (design notes).
-That figure is for the pd bench's state, with every element and
+over an LSB"). pd_current stays a missed stretch row. It rose to 7.89 uA at ff_hot when the
+correction DAC's latches were held in reset in power-down, which left the standard-Vt PMOS of
+its ph0b and EVC drivers off and leaking 3.5 uA. They are hvt now, and a hand run of the pd
+bench at ff_hot gave 4.39 uA, 3.80 uA of it from the driver supply (design notes). That figure is for the pd bench's state, with every element and
 correction bit low: the driver latches leak according to the code they hold, so with bits
 high the current in power-down is higher. The wake figures hold for the wake bench's
 reference, an ideal 50 uA source with no capacitance on the IREF pin. In power-down the pin's
@@ -88,11 +88,12 @@ unit cells, each with its own latch, switch-gate inverters, switches and local c
 so every bit has the same edges and the same charge a unit, and the switches are 0.5 um
 long, which halves the Vth mismatch that pumps charge through each switching half's common
 node. A powered-down correction DAC holds every latch in reset (design notes, "Correction
-DAC DNL with its clock running" and the entries after it). Before that last change, a hand
-run of all 90 samples gave 0.201, 0.208 and 0.182 LSB at tt, ss_cold and ff_hot. With it the
-kit's mismatch draws fall on other devices, and the pre-check run's 0.320, 0.344 and 0.290
-LSB come from a distribution whose median also rose, from about 0.09 to 0.11 LSB, which is
-not traced.
+DAC DNL with its clock running" and the entries after it). The samples of one netlist are the
+same 30 dies at every corner (sample n's steps correlate by 0.97 to 0.98 between corners), so
+the three corners' worst figures come from one set of dies, and any change of devices in the
+netlist draws another set. The rise from 0.208 to 0.344 LSB at ss_cold when the latches were
+held in reset was such a new set, whose 31 to 32 step spreads by 0.13 LSB against 0.106 LSB
+(design notes, "Corner runs of corr_dnl share their dies").
 
 The project adds rows of its own. The launch rows come from a bench that sweeps the
 element bits' launch around latch A's evaluation window (PH1), and the ring rows from
@@ -289,31 +290,31 @@ Each block's shortest bench was run once by hand (`make crossed`, configuration
 corners/by_hand.toml) at corners that pair the process the other way round from the
 locked ones: ss at 1.62 V and 105 C (ss_hot), ff at 1.62 V and -40 C (ff_cold), and ss
 and ff at 1.8 V and 27 C with resistors and capacitors at the opposite extreme (ss_rlow,
-ff_rhigh). The core in these runs is the extracted one except in vi_range and rz_error.
-Rows marked (6) are runs of commit a08e9f5, which wrote the clock generator as
-transistors, and rows marked (7) runs of commit a3f7a0b, whose clock generator has the
-same devices folded into subcircuits. Cells marked (5) are runs of commit 06a7fc5, which changed the driver
-latches' feet, and every other row predates both.
+ff_rhigh). They are single-corner runs at the sign-off options of signoff/zinmnc.toml with
+the extracted core, launch included (CI runs launch at reltol 1e-3). pd and corr_dnl ran on
+the final correction DAC, whose ph0b and EVC drivers have hvt PMOS, and the other benches on
+the same design with standard-Vt PMOS there, which those benches hold still or leave out.
+corr_dnl ran its 30 mismatch samples, the others none.
 
 | Bench | Figure | ss_hot | ff_cold | ss_rlow | ff_rhigh |
 |---|---|---|---|---|---|
-| cell_headroom (2) | lowest output (V) | 1.008 | 1.039 | 1.276 | 1.186 |
-| cell_headroom (2) | cascode Vds, switch margin (V) | 0.236, 0.355 | 0.241, 0.412 | 0.374, 0.562 | 0.379, 0.416 |
-| corr_dc (2) | LSB without mismatch (uA) | 0.446 | 0.516 | 0.467 | 0.489 |
-| core_dc (2) | element 0, four sources (uA) | 0.976 | 0.976 | 0.976 | 0.976 |
-| launch (6) | hold, setup (ns) | 10.12, 14.88 | 10.15, 14.85 | 10.49, 15.07 | 10.11, 14.89 |
-| wake (6) | PD release to 1 LSB (us) | 0.75 | 0.60 | 0.65 | 0.65 (5) |
-| adc_start (7) | both rings within 5% (us) | 0.200 | 0.253 | 0.245 | 0.194 |
-| pd (7) | supply current in PD (uA) | 0.23 | 0.10 | 0.12 | 0.37 |
-| vi_range (3) | ring frequency range (MHz) | 64.0 to 110.3 | 80.5 to 145.7 | 71.2 to 123.4 | 71.9 to 130.1 |
-| vi_range (3) | least saturation margin (V) | 0.158 | 0.174 | 0.129 | 0.199 |
-| rz_error (4) | period error left after a linear fit (LSB rms) | 0.48 | 0.53 | 0.45 | not run |
+| cell_headroom | lowest output (V) | 1.064 | 1.092 | 1.338 | 1.180 |
+| cell_headroom | switch, cascode, source Vds of a weight-1 element (V) | 0.410, 0.349, 0.304 | 0.435, 0.364, 0.293 | 0.513, 0.573, 0.252 | 0.468, 0.365, 0.347 |
+| cell_headroom | switch margin over vdsat (V) | 0.341 | 0.396 | 0.457 | 0.417 |
+| corr_dc | LSB without mismatch (uA) | 0.444 | 0.514 | 0.468 | 0.492 |
+| corr_dnl | worst of 30 samples (LSB), at most 0.5 | 0.259 | 0.284 | 0.271 | 0.241 |
+| core_dc | element 0, four sources (uA) | 0.974 | 0.973 | 0.978 | 0.982 |
+| launch | hold, setup (ns), at least 3 | 10.17, 14.83 | 10.18, 14.81 | 10.41, 15.09 | 10.05, 14.95 |
+| wake | PD release to 1 LSB (us), at most 1.0 | 0.400 | 0.375 | 0.425 | 0.450 |
+| adc_start | both rings within 5% (us), at most 1.0 | 0.195 | 0.192 | 0.192 | 0.183 |
+| pd | supply current in PD (uA) | 0.18 | 0.03 | 0.04 | 0.28 |
+| vi_range | ring frequency range (MHz), 40 to 160 | 63.8 to 109.9 | 80.1 to 145.0 | 71.3 to 123.5 | 72.2 to 130.6 |
+| vi_range | least saturation margin (V), at least 0.05 | 0.157 | 0.173 | 0.129 | 0.198 |
 
-Runs marked (2) used the bias before its fast charge was reworked, (3) a V/I bias of an
-intermediate revision, and (4) the schematic core. Every block kept working at the
-crossed corners. Before the latch change, wake at ss_hot printed no figure, because the
-output kept single-period steps of 1.3 to 1.4 LSB to the end of its run; with it, wake
-settles in 0.75 us there.
+Every block kept working and met its rows at the crossed corners. rz_error, a diagnostic of
+the array's return-to-zero error rather than a block's shortest bench, ran at the crossed
+corners only on an earlier revision with the schematic core and the old options (0.48, 0.53
+and 0.45 LSB rms at ss_hot, ff_cold and ss_rlow, not run at ff_rhigh), and was not rerun.
 
 ## CPU time
 

@@ -290,10 +290,10 @@ Each block's shortest bench was run once by hand (`make crossed`, configuration
 corners/by_hand.toml) at corners that pair the process the other way round from the
 locked ones: ss at 1.62 V and 105 C (ss_hot), ff at 1.62 V and -40 C (ff_cold), and ss
 and ff at 1.8 V and 27 C with resistors and capacitors at the opposite extreme (ss_rlow,
-ff_rhigh). They are single-corner runs at the sign-off options of signoff/zinmnc.toml with
-the extracted core, launch included (CI runs launch at reltol 1e-3). pd and corr_dnl ran on
-the final correction DAC, whose ph0b and EVC drivers have hvt PMOS, and the other benches on
-the same design with standard-Vt PMOS there, which those benches hold still or leave out.
+ff_rhigh). They are single-corner runs of commit 39513bf at the sign-off options of
+signoff/zinmnc.toml with the extracted core, launch included (CI runs launch at reltol 1e-3).
+The benches other than pd and corr_dnl ran before that commit's ph0b and EVC drivers took hvt
+PMOS, a change those benches hold still or leave out.
 corr_dnl ran its 30 mismatch samples, the others none.
 
 | Bench | Figure | ss_hot | ff_cold | ss_rlow | ff_rhigh |

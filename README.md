@@ -292,8 +292,8 @@ locked ones: ss at 1.62 V and 105 C (ss_hot), ff at 1.62 V and -40 C (ff_cold), 
 and ff at 1.8 V and 27 C with resistors and capacitors at the opposite extreme (ss_rlow,
 ff_rhigh). They are single-corner runs of commit 39513bf at the sign-off options of
 signoff/zinmnc.toml with the extracted core, launch included (CI runs launch at reltol 1e-3).
-The benches other than pd and corr_dnl ran before that commit's ph0b and EVC drivers took hvt
-PMOS, a change those benches hold still or leave out.
+wake, launch, adc_start and cell_headroom ran before that commit's ph0b and EVC drivers took
+hvt PMOS. Of them only wake holds the correction DAC, powered down and still.
 corr_dnl ran its 30 mismatch samples, the others none.
 
 | Bench | Figure | ss_hot | ff_cold | ss_rlow | ff_rhigh |

@@ -1,9 +1,10 @@
 zinmnc cell headroom at full scale
 * Bias, array and loads at code 1086, so OUTN carries the full 1.062 mA and sits at the lowest
 * output of the corner. Element 0 (a 1 with C = 1, whose midpoint is labelled in the drawn core)
-* is read at the end of PH4 of the eighth period. The lines settle from the operating point
-* within about 150 ns. Read in the second period, the cascode's Vds was 42 mV short at ss_cold. The core devices' own vdsat needs the
-* schematic (signoff sim --schematic), because the extracted devices are renumbered.
+* is read at the end of PH4 of the eighth period. The output and the cascode's drain settle
+* from the operating point within about 150 ns, and read in the second period the cascode's Vds
+* was 42 mV short at ss_cold. The core devices' own vdsat needs the schematic (signoff sim
+* --schematic), because the extracted devices are renumbered.
 
 .include ../spice/bias.sp
 .include ../spice/dac_cell.sp

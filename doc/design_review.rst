@@ -312,13 +312,13 @@ timing.
      - whole's ADC gave 10.5 dB SNDR from its codes at ff_hot in the CI run
        of a08e9f5.
      - Traced on converged runs, and loop_step on transistors.
-     - whole's adc_sndr_db at every corner at the sign-off options: 36.8,
-       38.1 and 36.2 dB at tt, ss_cold and ff_hot in the pre-check run of
-       9c264ba, with both rings inside 50 to 134 MHz (README). loop_step is
+     - whole's adc_sndr_db at every corner at the sign-off options: 38.7,
+       38.4 and 36.1 dB at tt, ss_cold and ff_hot in the pre-check run of
+       9034372, with both rings inside 50 to 134 MHz (README). loop_step is
        not built (pending).
    * - V14
      - high
      - corr_dnl swept the code in DC with PH0 held low. Clocked, the
        correction DAC missed 0.5 LSB at ss_cold.
      - Unit cells, local common nodes, 0.5 um switches.
-     - corr_dnl clocked in CI, worst 0.344 LSB (pre-check run of 95341bf).
+     - corr_dnl clocked in CI, worst 0.329 LSB (pre-check run of 9034372).

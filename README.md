@@ -34,27 +34,27 @@ judged by `signoff run` in CI at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resis
 capacitors high) and ff_hot (1.98 V, 105 C, resistors and capacitors low), at simulator
 options shown to leave tone_off's period means within 0.1 LSB rms of a reltol 1e-5 run at
 every corner (Simulator options, below). The tables below come from one run of `.ci/run`
-on a clean clone of commit 95341bf, named "pre-check run", with the extracted core. The
-commits after it change documents only.
+on a clean clone of commit 9034372, named "pre-check run", with the extracted core. The
+commits after it change documents and comments only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 58.48 dB | 59.21 dB | 57.52 dB | whole |
-| SFDR, whole circuit | (printed) | 66.45 dBc | 67.63 dBc | 64.99 dBc | whole |
-| ADC SNDR from the decimated codes | (printed) | 38.52 dB | 37.40 dB | 37.48 dB | whole |
+| main_typ, main_corners: SNDR, whole circuit | at least 56 dB | 58.49 dB | 59.08 dB | 57.53 dB | whole |
+| SFDR, whole circuit | (printed) | 66.36 dBc | 68.34 dBc | 65.00 dBc | whole |
+| ADC SNDR from the decimated codes | (printed) | 38.73 dB | 38.42 dB | 36.15 dB | whole |
 | power: analog and driver supplies | at most 12 mW at tt | 4.98 mW | 4.17 mW | 5.90 mW | whole |
 | sfdr: DEM and MNC off, ADC off | at least 50 dBc, extracted core | 67.98 dBc | 69.35 dBc | 67.66 dBc | tone_off |
 | SNDR, DEM and MNC off, ADC off | (printed) | 61.45 dB | 62.12 dB | 60.87 dB | tone_off |
 | agree: model against transistors | at most 2 dB | 0.74 dB | 0.07 dB | 1.26 dB | tone_off |
 | wake: PD release to 1 LSB, no capacitance on IREF | at most 1.0 us | 0.425 us | 0.475 us | 0.450 us | wake |
 | adc_start: both rings within 5% | at most 1.0 us | 0.191 us | 0.249 us | 0.263 us | adc_start |
-| pd_current (stretch), ff_hot, every element and correction bit low | at most 2 uA |  | | 7.89 uA | pd |
-| corr_dnl: worst of 30 mismatch samples, clocked | at most 0.5 LSB | 0.320 LSB | 0.344 LSB | 0.290 LSB | corr_dnl |
+| pd_current (stretch), ff_hot, every element and correction bit low | at most 2 uA |  | | 4.39 uA | pd |
+| corr_dnl: worst of 30 mismatch samples, clocked | at most 0.5 LSB | 0.286 LSB | 0.329 LSB | 0.243 LSB | corr_dnl |
 | rtl_bench, rtl_reset | 0 failures, 0 unknown outputs | 0, 0 | | | rtl |
 
 Once the runs were converged, main_typ and main_corners hold at every corner with 1.5 to
-3.2 dB to spare, the loop model agrees with tone_off within 0.07 to 1.26 dB, and the ADC
-gives 37 to 39 dB from its codes at every corner, including ff_hot. whole's SNDR at tt and
+3.1 dB to spare, the loop model agrees with tone_off within 0.07 to 1.26 dB, and the ADC
+gives 36 to 39 dB from its codes at every corner, including ff_hot. whole's SNDR at tt and
 ff_hot is about 1.1 dB under the pre-check run of 9c264ba (59.58 and 58.73 dB), with the
 correction DAC's unit cells running beside the array and whole in three segments, and which
 of the two moves it is not traced. The misses of earlier landings (51.9 and 49.3 dB at tt and ss_cold, 10.5 dB of ADC
@@ -64,7 +64,8 @@ off inside the switching edges (design notes, "Sign-off options that missed the 
 over an LSB"). pd_current stays a missed stretch row. It rose to 7.89 uA at ff_hot when the
 correction DAC's latches were held in reset in power-down, which left the standard-Vt PMOS of
 its ph0b and EVC drivers off and leaking 3.5 uA. They are hvt now, and a hand run of the pd
-bench at ff_hot gave 4.39 uA, 3.80 uA of it from the driver supply (design notes). That figure is for the pd bench's state, with every element and
+bench at ff_hot gave 4.39 uA, as did the pre-check run, 3.80 uA of it from the driver supply
+(design notes). That figure is for the pd bench's state, with every element and
 correction bit low: the driver latches leak according to the code they hold, so with bits
 high the current in power-down is higher. The wake figures hold for the wake bench's
 reference, an ideal 50 uA source with no capacitance on the IREF pin. In power-down the pin's
@@ -107,7 +108,7 @@ vi_range, which sweeps the V/I over the corner's own output range.
 | ring_fmin: slowest ring over the output range | at least 40 MHz | 72.6 MHz | 74.6 MHz | 50.4 MHz |
 | ring_fmax: fastest ring over the output range | at most 160 MHz | 128.5 MHz | 134.3 MHz | 99.9 MHz |
 | vi_saturation: least V/I saturation margin over the output range | at least 0.05 V | 0.188 V | 0.126 V | 0.180 V |
-| corr_dc_dnl: correction DAC DNL from a DC sweep with the clock stopped, worst of 30 samples at tt | at most 0.5 LSB | 0.215 LSB | | |
+| corr_dc_dnl: correction DAC DNL from a DC sweep with the clock stopped, worst of 30 samples at tt | at most 0.5 LSB | 0.184 LSB | | |
 
 The launch margins are counted at the drivers' inputs from CLK40's falling edge at the
 clock generator, where the logic launches the bits, so the logic's own clock-to-output
@@ -128,8 +129,8 @@ for about 2.4 times the CPU time of the old options (design notes, with the tabl
 ss_cold a run at ``xtrtol=7 reltol=1e-4`` lay 0.06 to 0.09 LSB from the reference, so the
 simulator leaves about 0.1 LSB rms of doubt there. SNDR and SFDR are taken from exact means
 over each 1/40 of a period, so content near multiples of 40 fs is filtered rather than
-folded into the band. On the pre-check run's records at tt, point samples taken from the
-waveform as before give 58.01 dB and 65.22 dBc for whole and 60.76 dB and 67.41 dBc for
+folded into the band. On the records of the pre-check run of 9c264ba at tt, point samples
+taken from the waveform as before give 58.01 dB and 65.22 dBc for whole and 60.76 dB and 67.41 dBc for
 tone_off, against 59.58 dB and 67.32 dBc and 61.34 dB and 67.91 dBc from the exact means.
 
 ### The drawn core
@@ -266,17 +267,18 @@ of the CI run of a08e9f5.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cell_headroom | lowest output (V) | 1.261 | 0.991 | 1.497 |
-| cell_headroom | switch, cascode, source Vds of a weight-1 element (V) | 0.439, 0.525, 0.297 | 0.461, 0.213, 0.317 | 0.442, 0.773, 0.283 |
-| cell_headroom | switch margin over vdsat (V) | 0.385 | 0.418 | 0.376 |
+| cell_headroom | lowest output (V) | 1.257 | 1.031 | 1.486 |
+| cell_headroom | switch, cascode, source Vds of a weight-1 element (V) | 0.438, 0.518, 0.301 | 0.455, 0.259, 0.317 | 0.438, 0.768, 0.280 |
+| cell_headroom | switch margin over vdsat (V) | 0.384 | 0.413 | 0.373 |
 | noise | .noise estimate of bias, cell and loads (dBFS) (8) | -71.47 | -71.52 | -71.90 |
-| vi_range | V/I input range (V) | 1.269 to 1.768 | 1.033 to 1.584 | 1.505 to 1.951 |
+| vi_range | V/I input range (V) | 1.267 to 1.768 | 1.041 to 1.585 | 1.496 to 1.950 |
 
-These are single-corner runs of commit 12a56ce, before the latch change, with the
-extracted core, except (8), single-corner runs with the fourfold reference of the bias and
-the schematic core. The core
-devices' own vdsat needs the schematic core (`signoff sim ... --schematic`), because the
-extracted devices are renumbered.
+cell_headroom's figures are single-corner runs of commit 9034372, which reads the cell once
+the lines have settled (design notes, "Headroom read before the lines settled"), and
+vi_range's come from the pre-check run, both with the extracted core. (8) marks single-corner
+runs with the fourfold reference of the bias and the schematic core. The core devices' own
+vdsat needs the schematic core (`signoff sim ... --schematic`), because the extracted devices
+are renumbered. CI runs neither cell_headroom nor noise, since no row uses them.
 
 The noise of this clocked circuit is an estimate from `.noise` at one static code, because
 ngspice's devices are silent in a transient. It misses the -76 dBFS budget at every
@@ -318,33 +320,33 @@ and 0.45 LSB rms at ss_hot, ff_cold and ss_rlow, not run at ff_rhigh), and was n
 
 ## CPU time
 
-Transient CPU time of every bench in the pre-check run of 95341bf, at the sign-off options
+Transient CPU time of every bench in the pre-check run of 9034372, at the sign-off options
 with eight runs sharing the eight cores. Segmented benches give the sum of their segments,
 and the longest single run in parentheses.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| whole, three segments | 109.9 min (37.0) | 110.0 min (37.0) | 106.7 min (37.6) |
-| tone_off, two segments | 56.3 min (28.7) | 52.1 min (27.9) | 57.9 min (29.6) |
-| tone_off's block runs | 4.1 min | 3.8 min | 4.0 min |
-| wake | 14.4 min | 13.9 min | 13.9 min |
-| adc_start | 5.0 min | 5.7 min | 9.5 min |
-| launch | 9.3 min | 9.1 min | 9.1 min |
-| pd | | | 4.7 min |
-| corr_dnl, 30 samples | 17.0 min | 17.0 min | 17.5 min |
+| whole, three segments | 98.4 min (33.2) | 99.7 min (33.6) | 91.0 min (31.0) |
+| tone_off, two segments | 44.3 min (23.3) | 42.5 min (22.2) | 44.8 min (23.2) |
+| tone_off's block runs | 4.4 min | 4.0 min | 3.9 min |
+| wake | 13.0 min | 13.0 min | 13.0 min |
+| adc_start | 4.5 min | 3.8 min | 4.6 min |
+| launch | 9.0 min | 7.8 min | 9.0 min |
+| pd | | | 3.4 min |
+| corr_dnl, 30 samples | 16.9 min | 17.3 min | 17.4 min |
 
-The pre-check run took 92 minutes, under CI's hard two hours and the 100 minutes that CI
-aims at. The first pre-check run of this design, before a powered-down correction DAC held its
-latches in reset, took 100 minutes. corr_dnl's 90 runs, about half a CPU-min each, fill the pool's gaps at the lowest
+The pre-check run took 79 minutes, under CI's hard two hours and the 100 minutes that CI
+aims at. The pre-check run of 95341bf, with the same benches, took 92 minutes, and each of its
+benches several CPU-min more, so the machine's speed moves these figures by about a tenth. corr_dnl's 90 runs, about half a CPU-min each, fill the pool's gaps at the lowest
 priority. To make room for them whole went from four segments to three: each segment spends
 20 periods in start-up before the ADC's codes are valid, so three segments simulate 188
 periods a corner against 208. Before these runs, the levers were the bias settling within
 about 200 ns, so the record starts at 300 ns in tone_off and 500 ns in whole, tone_off without
 the stopped rings and samplers (0.003 LSB rms from the full deck at tt), the segments run side
 by side, and a slot pool that starts the longest runs first. A smooth clock source was tried
-and dropped (design notes). wake takes about 14 CPU-min against its budget of 10, and adc_start
-5.0 to 9.5 against 5, and corr_dnl about 34 CPU-s a sample against the few seconds that
-the plan gave its DC sweep. All three stay in `signoff/pending`.
+and dropped (design notes). wake takes about 13 CPU-min against its budget of 10, and corr_dnl about 34 CPU-s a sample against the few seconds that
+the plan gave its DC sweep. Both stay in `signoff/pending`, and adc_start, at 3.8 to 4.6 CPU-min here, took 5.0 to 9.5 in
+the run of 95341bf.
 
 The whole list of what is not yet met or not yet built is `signoff/pending`, which CI
 prints.

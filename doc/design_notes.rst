@@ -623,11 +623,12 @@ Driver leakage with the latches held in reset
    Held in reset, ph0b and EVC sit low in PD, which leaves the PMOS of their
    last stages off (24 and 12 um of standard-Vt width). Device currents of a
    pd run at ff_hot put 2.33 and 1.16 uA in them, of the 7.29 uA from the
-   driver supply. Before, ph0b sat high and only its 12 um NMOS leaked. The
-   two PMOS are now hvt, as in the clock generator: 0.4 and 0.3 nA, 3.80 uA
-   from the driver supply and 4.39 uA in all (hand runs of the pd bench
-   with device currents saved, ff_hot). With them corr_dnl at ss_cold gave
-   0.329 LSB worst of 30 (hand run).
+   driver supply. Before, ph0b sat high, which leaves its 12 um NMOS off
+   instead. The two PMOS are now hvt, as in the clock generator: 0.4 and
+   0.3 nA, 3.80 uA from the driver supply and 4.39 uA in all (hand runs of
+   the pd bench with device currents saved, ff_hot, and the same 4.39 uA in
+   the pre-check run of 9034372). With them corr_dnl at ss_cold gave 0.329
+   LSB worst of 30 (hand run and that pre-check run).
 
 Corner runs of corr_dnl share their dies
    The gated DAC's corr_dnl rose from 0.208 to 0.344 LSB worst of 30 at
